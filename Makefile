@@ -1,0 +1,33 @@
+# ============================================================================
+# Makefile   Sakstripchannel simulation, tables and sign-off
+# ============================================================================
+
+PYTHON  ?= python3
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all sim test pytest signoff tables clean
+
+all: test
+
+# main job: 50 pulses at 200 kHz, typical corner
+sim:
+	signoff sim signoff/channel.toml rate --corner tt
+
+# gm/ID tables from ngspice sweeps
+tables:
+	$(PYTHON) sizing/gmid.py --out build/gmid
+
+# measurement code tests, then every sign-off configuration
+test: pytest signoff
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	@set -e; for config in $(CONFIGS); do \
+		echo "== signoff run $$config"; \
+		signoff run $$config; \
+	done
+
+clean:
+	rm -rf build

@@ -1,0 +1,51 @@
+* noise: equivalent noise charge at the shaper output
+.include cells/channel.spice
+.include benches/frontend.inc
+.option sparse
+
+* 224 e, a tenth of a photon, sets the small-signal gain per electron
+.param vsmall = 'vstep*224/2235'
+VINJ    injs    0       dc 0 pwl(0 0 50u 0 50.01u {vsmall}) ac 1
+
+.control
+set num_threads=1
+
+* gain from a transient started at the powered operating point
+let supply_dc = @vdd[dc]
+set supply_dc = $&supply_dc
+alter @vdd[pwl] = [ 0 $supply_dc 1 $supply_dc ]
+save v(xdut.vsh) v(vdd) i(vbias) v(in)
+tran 0.1u 70u
+meas tran base avg v(xdut.vsh) from=40u to=50u
+meas tran peak max v(xdut.vsh) from=50u to=70u
+meas tran leak_avg avg i(vbias) from=40u to=50u
+meas tran in_tran find v(in) at=49u
+let gain_e = (peak - base)/224
+set gain_e = $&gain_e
+set base_tran = $&base
+set in_tran = $&in_tran
+set det_leak_pa = $&leak_avg
+
+* the noise analysis sees this operating point, so check it against the transient
+save all
+alterparam leak_noise = 1
+reset
+op
+let op_error_mv = abs(v(xdut.vsh) - $base_tran)*1e3
+set op_error_mv = $&op_error_mv
+
+* output noise
+noise v(xdut.vsh) vinj dec 20 100 100meg
+setplot noise2
+let enc_e = onoise_total/$gain_e
+let gain_uv_e = $gain_e*1e6
+let noise_uv = onoise_total*1e6
+let det_leak_pa = -$det_leak_pa*1e12
+
+echo "enc_e = $&enc_e"
+echo "noise_uv = $&noise_uv"
+echo "gain224_uv_e = $&gain_uv_e"
+echo "det_leak_pa = $&det_leak_pa"
+echo "op_error_mv = $op_error_mv"
+.endc
+.end

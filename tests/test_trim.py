@@ -1,0 +1,566 @@
+# ==============================================================================
+#  test_trim.py   threshold and trim measurement of the trim bench
+# ==============================================================================
+
+import math
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+BENCHES = Path(__file__).resolve().parents[1] / "benches"
+sys.path.insert(0, str(BENCHES))
+
+import trim
+import trimlib as lib
+from trimlib import MeasureError, OutsideWindow
+
+VDD = 1.2
+VECTORS = trim.VECTORS
+SPACING = 17e-6
+
+
+# ==============================================================================
+#  Synthetic waveforms
+# ==============================================================================
+
+def pulse_train(times, fired, stop, width=2e-6, baseline=0.45, thr=0.48, doubled=()):
+    # OUT high for width after each firing pulse; a doubled pulse drops and rises again
+    time_axis = np.linspace(0.0, stop, int(round(stop / 20e-9)) + 1)
+    out = np.zeros_like(time_axis)
+    for index, when in enumerate(times):
+        if index in fired:
+            out[(time_axis >= when + 0.4e-6) & (time_axis < when + 0.4e-6 + width)] = VDD
+        if index in doubled:
+            out[(time_axis >= when + 1.0e-6) & (time_axis < when + 1.1e-6)] = 0.0
+    wave = {"time": time_axis, "v(out)": out}
+    wave["v(xdut.vsh)"] = np.full_like(time_axis, baseline)
+    wave["v(xdut.thr)"] = np.full_like(time_axis, thr)
+    wave["v(xdut.vbld)"] = np.full_like(time_axis, 0.40)
+    wave["v(inj)"] = np.zeros_like(time_axis)
+    wave["v(in)"] = np.full_like(time_axis, 0.28)
+    wave["i(vbias)"] = np.full_like(time_axis, -60e-12)
+    return wave
+
+
+def write_wrdata(path, wave, names=VECTORS):
+    rows = [" ".join(["time"] + list(names))]
+    for index in range(len(wave["time"])):
+        rows.append(" ".join(f"{wave[name][index]:.9e}" for name in ["time"] + list(names)))
+    path.write_text("\n".join(rows) + "\n")
+
+
+# ==============================================================================
+#  Headers and logs
+# ==============================================================================
+
+HEADER = """* tt sample 3
+.lib /kit/cornerMOSlv.lib mos_tt_mismatch
+.lib /kit/cornerMOShv.lib mos_tt_mismatch
+.lib /kit/cornerRES.lib res_typ_mismatch
+.lib /kit/cornerCAP.lib cap_wcs_mismatch
+.lib /kit/cornerDIO.lib dio_tt
+.option seed=3 method=gear reltol=1e-4
+.temp 27
+.param vdd=1.2
+"""
+
+
+def test_nominal_header_drops_every_mismatch_section():
+    text = lib.nominal_header(HEADER)
+    assert "_mismatch" not in text
+    assert ".lib /kit/cornerMOSlv.lib mos_tt\n" in text
+    assert ".lib /kit/cornerCAP.lib cap_wcs\n" in text
+    assert ".lib /kit/cornerDIO.lib dio_tt\n" in text
+    assert ".temp 27\n" in text and ".param vdd=1.2\n" in text
+
+
+def test_nominal_header_keeps_a_nominal_header():
+    nominal = lib.nominal_header(HEADER)
+    assert lib.nominal_header(nominal) == nominal
+
+
+def test_nominal_header_without_libraries_fails():
+    with pytest.raises(MeasureError):
+        lib.nominal_header(".temp 27\n.param vdd=1.2\n")
+
+
+CLEAN_LOG = """Circuit: * trim nominal_photon
+Warning: Model issue on line 779 :
+Unknown model type pspnqs103va - ignored
+Doing analysis at TEMP = 27.000000 and TNOM = 27.000000
+cinj_deck           =  1.00061e-14
+@c.xcinj.c1[capacitance] = 9.961077e-15
+"""
+
+
+def test_clean_log_passes():
+    lib.check_log(CLEAN_LOG)
+
+
+@pytest.mark.parametrize("line", [
+    "Error: no such vector v(out)",
+    "doAnalyses: TRAN:  Timestep too small; time = 4.1e-4, timestep = 1.25e-19: trouble with node xdut.vsh",
+    "tran simulation(s) aborted",
+    "Note: Transient op started",
+])
+def test_log_failures_are_caught(line):
+    with pytest.raises(MeasureError):
+        lib.check_log(CLEAN_LOG + line + "\n")
+
+
+def test_singular_matrix_before_gmin_stepping_passes():
+    lib.check_log(CLEAN_LOG + "Warning: singular matrix:  check nodes xdut.vcsa and vss#branch\n"
+                  "Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n")
+
+
+def test_log_value_reads_both_figures():
+    assert lib.log_value(CLEAN_LOG, "cinj_deck") == pytest.approx(1.00061e-14)
+    assert lib.log_value(CLEAN_LOG, trim.CINJ_DEVICE) == pytest.approx(9.961077e-15)
+
+
+def test_log_value_missing_or_garbled_fails():
+    with pytest.raises(MeasureError):
+        lib.log_value(CLEAN_LOG.replace("cinj_deck", "other"), "cinj_deck")
+    with pytest.raises(MeasureError):
+        lib.log_value("cinj_deck = failed\n", "cinj_deck")
+    with pytest.raises(MeasureError):
+        lib.log_value("cinj_deck = 1e-14\ncinj_deck = 2e-14\n", "cinj_deck")
+
+
+# ==============================================================================
+#  Waveform files
+# ==============================================================================
+
+def test_waveform_round_trip(tmp_path):
+    wave = pulse_train([1e-6], {0}, 5e-6)
+    write_wrdata(tmp_path / "wave.txt", wave)
+    read = lib.read_waveform(tmp_path / "wave.txt", VECTORS)
+    assert np.allclose(read["time"], wave["time"])
+    assert np.allclose(read["v(out)"], wave["v(out)"])
+    assert np.allclose(read["i(vbias)"], wave["i(vbias)"])
+
+
+def test_waveform_with_garbled_line_fails(tmp_path):
+    wave = pulse_train([1e-6], {0}, 5e-6)
+    write_wrdata(tmp_path / "wave.txt", wave)
+    rows = (tmp_path / "wave.txt").read_text().splitlines()
+    rows[40] = rows[40].replace("e", "x", 1)
+    (tmp_path / "wave.txt").write_text("\n".join(rows) + "\n")
+    with pytest.raises(MeasureError):
+        lib.read_waveform(tmp_path / "wave.txt", VECTORS)
+
+
+def test_waveform_with_short_line_or_missing_column_fails(tmp_path):
+    wave = pulse_train([1e-6], {0}, 5e-6)
+    write_wrdata(tmp_path / "wave.txt", wave)
+    rows = (tmp_path / "wave.txt").read_text().splitlines()
+    rows[-1] = " ".join(rows[-1].split()[:3])
+    (tmp_path / "short.txt").write_text("\n".join(rows) + "\n")
+    with pytest.raises(MeasureError):
+        lib.read_waveform(tmp_path / "short.txt", VECTORS)
+    write_wrdata(tmp_path / "narrow.txt", wave, VECTORS[:2])
+    with pytest.raises(MeasureError):
+        lib.read_waveform(tmp_path / "narrow.txt", VECTORS)
+
+
+def test_waveform_with_time_going_back_fails(tmp_path):
+    wave = pulse_train([1e-6], {0}, 5e-6)
+    wave["time"] = wave["time"].copy()
+    wave["time"][30] = wave["time"][10]
+    write_wrdata(tmp_path / "wave.txt", wave)
+    with pytest.raises(MeasureError):
+        lib.read_waveform(tmp_path / "wave.txt", VECTORS)
+
+
+def test_empty_waveform_fails(tmp_path):
+    (tmp_path / "wave.txt").write_text("")
+    with pytest.raises(MeasureError):
+        lib.read_waveform(tmp_path / "wave.txt", VECTORS)
+
+
+# ==============================================================================
+#  Edges, charge and averages
+# ==============================================================================
+
+def test_rising_edges_are_interpolated_and_ignore_falling_ones():
+    time_axis = np.linspace(0.0, 10.0, 11)
+    signal = np.array([0, 0, 1, 1, 1, 0, 0, 0.25, 0.75, 1, 0], dtype=float)
+    assert lib.rising_edges(time_axis, signal, 0.5) == pytest.approx([1.5, 7.5])
+
+
+def test_carried_charge_follows_the_voltage_across_the_cap():
+    time_axis = np.linspace(0.0, 100e-9, 101)
+    source = np.where(time_axis > 20e-9, 35.8e-3, 0.0)
+    node = np.where(time_axis > 20e-9, 0.2e-3, 0.0)
+    charge = 10e-15 * (35.8e-3 - 0.2e-3) / lib.ELECTRON
+    assert lib.carried_charge(time_axis, source, node, 10e-15, 10e-9, 90e-9) == pytest.approx(charge, rel=1e-9)
+    assert lib.carried_charge(time_axis, node, source, 10e-15, 10e-9, 90e-9) == pytest.approx(-charge, rel=1e-9)
+    with pytest.raises(MeasureError):
+        lib.carried_charge(time_axis, source, node, 10e-15, 10e-9, 200e-9)
+
+
+def test_mean_over_and_window_bounds():
+    time_axis = np.linspace(0.0, 1.0, 101)
+    signal = 2.0 * time_axis
+    assert lib.mean_over(time_axis, signal, 0.2, 0.6) == pytest.approx(0.8)
+    with pytest.raises(MeasureError):
+        lib.mean_over(time_axis, signal, 0.5, 1.5)
+    with pytest.raises(MeasureError):
+        lib.value_at(time_axis, signal, -0.1)
+
+
+# ==============================================================================
+#  Staircase
+# ==============================================================================
+
+def test_staircase_steps_by_each_charge():
+    times, points = lib.staircase([100.0, 300.0, 200.0], 400e-6, 17e-6, 10e-9)
+    assert times == pytest.approx([400e-6, 417e-6, 434e-6])
+    levels = [level for _, level in points]
+    assert levels == pytest.approx([0.0, 0.0, 100.0, 100.0, 400.0, 400.0, 600.0])
+    instants = [when for when, _ in points]
+    assert all(later > earlier for earlier, later in zip(instants, instants[1:]))
+
+
+def test_staircase_rejects_nothing_or_negative_charge():
+    with pytest.raises(MeasureError):
+        lib.staircase([], 400e-6, 17e-6, 10e-9)
+    with pytest.raises(MeasureError):
+        lib.staircase([100.0, -5.0], 400e-6, 17e-6, 10e-9)
+
+
+def test_pwl_source_scales_with_the_deck_cinj():
+    text = lib.pwl_source("VINJ", "injs", "0", [(0.0, 0.0), (400e-6, 0.0), (400.01e-6, 1117.5)])
+    assert text.startswith("VINJ injs 0 pwl(")
+    assert "400.010000u {1117.500*echarge/cinj}" in text
+    assert text.rstrip().endswith(")")
+
+
+def test_coarse_step_balances_both_passes():
+    assert lib.coarse_step(250, 4) == pytest.approx(math.sqrt(2000))
+    assert lib.coarse_step(1, 4) == 4
+
+
+def test_tail_settled_finds_the_last_excursion():
+    time_axis = np.linspace(0.0, 60e-6, 6001)
+    x = time_axis / 1e-6
+    tail = 0.05 * x * np.exp(1 - x) - 2e-3 * np.exp(-((x - 20.0) / 3.0) ** 2)
+    settled = lib.tail_settled(time_axis, 0.45 + tail, 0.45, 0.0, 0.1e-3)
+    undershoot_end = 20.0 + 3.0 * math.sqrt(math.log(2e-3 / 0.1e-3))
+    assert settled * 1e6 == pytest.approx(undershoot_end, abs=0.02)
+    assert lib.tail_settled(time_axis, np.full_like(time_axis, 0.45), 0.45, 5e-6, 0.1e-3) == 5e-6
+    with pytest.raises(MeasureError):
+        lib.tail_settled(time_axis, 0.45 + 1e-3 * x / 60, 0.45, 0.0, 0.1e-3)
+
+
+def test_coarse_and_fine_charges():
+    coarse = lib.coarse_charges(-200.0, 1000.0, 100.0)
+    assert coarse[0] == pytest.approx(100.0)
+    assert coarse[-1] >= 1000.0
+    assert np.allclose(np.diff(coarse), 100.0)
+    fine = lib.fine_charges(700.0, 800.0, 4.0)
+    assert fine[0] == pytest.approx(700.0) and fine[-1] == pytest.approx(800.0)
+    assert max(np.diff(fine)) <= 4.0 + 1e-9
+    fine = lib.fine_charges(700.0, 798.0, 4.0)
+    assert max(np.diff(fine)) <= 4.0 + 1e-9 and fine[-1] == pytest.approx(798.0)
+    with pytest.raises(MeasureError):
+        lib.fine_charges(800.0, 700.0, 4.0)
+
+
+# ==============================================================================
+#  Firing
+# ==============================================================================
+
+def test_first_firing_pulse_of_a_staircase():
+    spacing = 17e-6
+    times = [400e-6 + index * spacing for index in range(8)]
+    wave = pulse_train(times, {3, 4, 5, 6, 7}, times[-1] + spacing)
+    edges = lib.rising_edges(wave["time"], wave["v(out)"], VDD / 2)
+    counts = lib.edges_per_pulse(edges, times, spacing)
+    assert counts == [0, 0, 0, 1, 1, 1, 1, 1]
+    assert lib.first_firing(counts) == 3
+    charges = [500.0 + 100.0 * index for index in range(8)]
+    assert lib.bracket(charges, counts) == (700.0, 800.0)
+
+
+def test_first_firing_rejects_a_miss_after_firing():
+    with pytest.raises(MeasureError):
+        lib.first_firing([0, 0, 1, 0, 1])
+    with pytest.raises(MeasureError):
+        lib.first_firing([0, 1, 1, 2, 1])
+
+
+def test_first_firing_outside_the_window():
+    with pytest.raises(OutsideWindow):
+        lib.first_firing([0, 0, 0, 0])
+    with pytest.raises(OutsideWindow):
+        lib.first_firing([1, 1, 1])
+
+
+def test_staircase_counts_on_a_synthetic_run():
+    times = [trim.LEAD + index * SPACING for index in range(6)]
+    wave = pulse_train(times, {2, 3, 4, 5}, times[-1] + SPACING)
+    assert trim.staircase_counts(wave, times, SPACING, VDD) == [0, 0, 1, 1, 1, 1]
+    doubled = pulse_train(times, {2, 3, 4, 5}, times[-1] + SPACING, doubled={3})
+    assert trim.staircase_counts(doubled, times, SPACING, VDD) == [0, 0, 1, 2, 1, 1]
+    with pytest.raises(MeasureError):
+        lib.first_firing(trim.staircase_counts(doubled, times, SPACING, VDD))
+
+
+def test_staircase_counts_rejects_out_still_high_or_a_moving_baseline():
+    times = [trim.LEAD + index * SPACING for index in range(6)]
+    stuck = pulse_train(times, {2, 3, 4, 5}, times[-1] + SPACING, width=1.5 * SPACING)
+    with pytest.raises(MeasureError):
+        trim.staircase_counts(stuck, times, SPACING, VDD)
+    drifting = pulse_train(times, {2, 3, 4, 5}, times[-1] + SPACING)
+    drifting["v(xdut.vsh)"] = 0.45 + 20.0 * (drifting["time"] - trim.LEAD)
+    with pytest.raises(MeasureError):
+        trim.staircase_counts(drifting, times, SPACING, VDD)
+
+
+def test_quiet_state_needs_out_low_and_a_settled_baseline():
+    times = [trim.LEAD]
+    wave = pulse_train(times, set(), trim.LEAD + SPACING)
+    state = trim.quiet_state(wave, trim.LEAD, VDD)
+    assert state["baseline"] == pytest.approx(0.45)
+    assert state["thr"] == pytest.approx(0.48)
+    assert state["leak"] == pytest.approx(60e-12)
+    wave["v(out)"][(wave["time"] > trim.LEAD - 10e-6) & (wave["time"] < trim.LEAD - 9e-6)] = VDD
+    with pytest.raises(MeasureError):
+        trim.quiet_state(wave, trim.LEAD, VDD)
+    assert trim.quiet_state(wave, trim.LEAD, VDD, out_low=False)["baseline"] == pytest.approx(0.45)
+    wave["v(xdut.vsh)"] = 0.45 + 30.0 * (wave["time"] - trim.LEAD)
+    with pytest.raises(MeasureError):
+        trim.quiet_state(wave, trim.LEAD, VDD, out_low=False)
+
+
+# ==============================================================================
+#  Global threshold and trim
+# ==============================================================================
+
+def linear_thr(ith):
+    return 0.40 + 150e3 * ith * (1 + 16 / 70)
+
+
+@pytest.mark.parametrize("first, second", [(200e-9, 300e-9), (300e-9, 200e-9)])
+def test_solve_ith_on_a_linear_thr(first, second):
+    target = 0.47
+    expected = (target - 0.40) / (150e3 * (1 + 16 / 70))
+    ith = lib.solve_ith(first, linear_thr(first), second, linear_thr(second), target)
+    assert ith == pytest.approx(expected, rel=1e-9)
+
+
+def test_solve_ith_rejects_flat_falling_or_negative_lines():
+    with pytest.raises(MeasureError):
+        lib.solve_ith(200e-9, 0.45, 300e-9, 0.45, 0.47)
+    with pytest.raises(MeasureError):
+        lib.solve_ith(200e-9, 0.46, 300e-9, 0.45, 0.47)
+    with pytest.raises(MeasureError):
+        lib.solve_ith(200e-9, 0.45, 300e-9, 0.46, 0.30)
+    with pytest.raises(MeasureError):
+        lib.solve_ith(200e-9, 0.45, 200e-9, 0.46, 0.47)
+
+
+def test_second_code_looks_toward_the_target():
+    assert lib.second_code(1200.0, 1000.0) == 24
+    assert lib.second_code(1000.0, 1200.0) == 8
+
+
+def test_dac_step_in_both_directions():
+    assert lib.dac_step(1000.0, 1360.0, 24) == pytest.approx(45.0)
+    assert lib.dac_step(1000.0, 640.0, 8) == pytest.approx(45.0)
+    with pytest.raises(MeasureError):
+        lib.dac_step(1000.0, 640.0, 24)
+    with pytest.raises(MeasureError):
+        lib.dac_step(1000.0, 1000.0, 16)
+
+
+@pytest.mark.parametrize("target, threshold, step, code", [
+    (1117.0, 1117.0, 45.0, 16),
+    (1117.0, 1000.0, 45.0, 19),
+    (1000.0, 1117.0, 45.0, 13),
+    (1117.0, 1117.0 - 2.5 * 45.0, 45.0, 19),
+    (1117.0, 1117.0 + 2.5 * 45.0, 45.0, 13),
+    (1117.0, 1117.0 - 2.4 * 45.0, 45.0, 18),
+    (3000.0, 1000.0, 45.0, 31),
+    (100.0, 1500.0, 45.0, 0),
+])
+def test_nearest_code(target, threshold, step, code):
+    assert lib.nearest_code(target, threshold, step) == code
+
+
+def test_nearest_code_needs_a_positive_step():
+    with pytest.raises(MeasureError):
+        lib.nearest_code(1117.0, 1000.0, -45.0)
+
+
+def test_format_figures_refuses_a_missing_value():
+    assert lib.format_figures({"code": 17, "step_e": 44.5}) == "code = 17\nstep_e = 44.5"
+    with pytest.raises(MeasureError):
+        lib.format_figures({"thr_trimmed_e": math.nan})
+    with pytest.raises(MeasureError):
+        lib.format_figures({"thr_trimmed_e": None})
+
+
+# ==============================================================================
+#  Command
+# ==============================================================================
+
+FAKE_NGSPICE = """#!/usr/bin/env python3
+import shutil, sys
+from pathlib import Path
+log = Path(sys.argv[sys.argv.index("-o") + 1])
+deck = Path(sys.argv[-1])
+log.write_text(Path("fake.log").read_text())
+shutil.copy("fake.txt", deck.stem + ".txt")
+"""
+
+
+@pytest.fixture
+def fake_bench(tmp_path, monkeypatch):
+    (tmp_path / "bin").mkdir()
+    fake = tmp_path / "bin" / "ngspice"
+    fake.write_text(FAKE_NGSPICE)
+    fake.chmod(0o755)
+    root = tmp_path / "root"
+    (root / "cells").mkdir(parents=True)
+    (root / "benches").mkdir()
+    (root / "cells" / "channel.spice").write_text("* channel\n")
+    (root / "benches" / "frontend.inc").write_text("* frontend\n")
+    run = tmp_path / "run"
+    run.mkdir()
+    (run / "header.spice").write_text(HEADER)
+    (run / "cells.spice").write_text("* cells\n")
+    monkeypatch.chdir(root)
+    monkeypatch.setenv("PATH", f"{tmp_path / 'bin'}{os.pathsep}{os.environ['PATH']}")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(run / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(run / "cells.spice"))
+    monkeypatch.setenv("SIGNOFF_DIR", str(run))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    write_wrdata(run / "fake.txt", pulse_train([trim.LEAD], {0}, trim.LEAD + SPACING))
+    return run
+
+
+def test_bench_reads_a_clean_run(fake_bench):
+    (fake_bench / "fake.log").write_text(CLEAN_LOG)
+    bench = trim.Bench()
+    assert "mos_tt\n" in bench.nominal.read_text()
+    data = bench.simulate("photon", bench.header, 200e-9, 16, [(0.0, 0.0)], trim.LEAD + SPACING)
+    assert data["cinj_scale"] == pytest.approx(9.961077e-15 / 1.00061e-14)
+    spiceinit = (fake_bench / ".spiceinit").read_text()
+    assert spiceinit.count("osdi ") == 2
+    assert f"set sourcepath = ( {Path.cwd()} )" in spiceinit
+    deck = next(fake_bench.glob("trim_01_photon.sp")).read_text()
+    assert ".param ith = 2.000000e-07" in deck and ".param trim = 16" in deck
+    assert f".include {fake_bench / 'header.spice'}" in deck
+
+
+def test_bench_fails_on_a_log_without_cinj(fake_bench):
+    (fake_bench / "fake.log").write_text(CLEAN_LOG.replace("@c.xcinj.c1[capacitance]", "@c.other"))
+    bench = trim.Bench()
+    with pytest.raises(MeasureError):
+        bench.simulate("photon", bench.header, 200e-9, 16, [(0.0, 0.0)], trim.LEAD + SPACING)
+
+
+def test_bench_fails_when_the_mismatch_draw_changes(fake_bench):
+    (fake_bench / "fake.log").write_text(CLEAN_LOG)
+    bench = trim.Bench()
+    bench.simulate("photon", bench.header, 200e-9, 16, [(0.0, 0.0)], trim.LEAD + SPACING)
+    (fake_bench / "fake.log").write_text(CLEAN_LOG.replace("9.961077e-15", "9.971077e-15"))
+    bench.simulate("photon", bench.nominal, 200e-9, 16, [(0.0, 0.0)], trim.LEAD + SPACING)
+    with pytest.raises(MeasureError):
+        bench.simulate("photon", bench.header, 200e-9, 16, [(0.0, 0.0)], trim.LEAD + SPACING)
+
+
+def test_bench_fails_on_a_short_transient(fake_bench):
+    (fake_bench / "fake.log").write_text(CLEAN_LOG)
+    bench = trim.Bench()
+    with pytest.raises(MeasureError):
+        bench.simulate("photon", bench.header, 200e-9, 16, [(0.0, 0.0)], 2 * trim.LEAD)
+
+
+def test_command_exits_non_zero_without_its_environment(tmp_path):
+    environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
+    result = subprocess.run([sys.executable, str(BENCHES / "trim.py")], cwd=tmp_path, env=environment,
+                            capture_output=True, text=True)
+    assert result.returncode != 0
+    assert " = " not in result.stdout
+
+
+# ==============================================================================
+#  Whole command on a behavioural channel
+# ==============================================================================
+
+# Linear channel: 30 uV/e at the shaper, THR = VBLD + RTH ITH (1 + code/70), and a
+# mismatch header adds a comparator offset of 200 e and shrinks Cinj by 0.4 %.
+FAKE_CHANNEL = r"""#!/usr/bin/env python3
+import re, sys
+from pathlib import Path
+import numpy as np
+
+GAIN, BASELINE, VBLD, RTH, UNITS, TAU, RISE = 30e-6, 0.45, 0.40, 150e3, 70, 1e-6, 10e-9
+deck = Path(sys.argv[-1]).read_text()
+log = Path(sys.argv[sys.argv.index("-o") + 1])
+header = Path(re.search(r"^\.include (\S+)", deck, re.M).group(1)).read_text()
+sample = "_mismatch" in header
+scale = 0.996 if sample else 1.0
+offset = 200 * GAIN if sample else 0.0
+ith = float(re.search(r"^\.param ith = (\S+)", deck, re.M).group(1))
+code = int(re.search(r"^\.param trim = (\S+)", deck, re.M).group(1))
+stop = float(re.search(r"^tran \S+ (\S+)", deck, re.M).group(1))
+name = re.search(r"^wrdata (\S+)", deck, re.M).group(1)
+points = [(float(when) * 1e-6, float(level)) for when, level in
+          re.findall(r"([0-9.]+)u \{([0-9.]+)\*echarge/cinj\}", deck)]
+edges = [(points[index][0], (points[index + 1][1] - points[index][1]) * scale)
+         for index in range(len(points) - 1) if points[index + 1][1] > points[index][1]]
+
+time = np.linspace(0.0, stop, int(stop / 50e-9) + 1)
+time = np.unique(np.round(np.concatenate(
+    [time, [when + part * RISE for when, _ in edges for part in (0.0, 0.5, 1.0)]]) * 1e12) / 1e12)
+thr = VBLD + RTH * ith * (1 + code / UNITS)
+vsh = np.full_like(time, BASELINE)
+out = np.zeros_like(time)
+inj = np.zeros_like(time)
+for when, charge in edges:
+    after = time > when
+    x = (time[after] - when) / TAU
+    vsh[after] += GAIN * charge * x * np.exp(1 - x)
+    if BASELINE + GAIN * charge > thr + offset:
+        out[(time > when + 0.5e-6) & (time < when + 2e-6)] = 1.2
+    inj[time >= when + RISE] += charge * 1.602176634e-19 / 1.0e-14
+columns = [time, out, vsh, np.full_like(time, thr), np.full_like(time, VBLD), inj, np.full_like(time, 0.28),
+           np.full_like(time, -60e-12)]
+rows = ["time v(out) v(xdut.vsh) v(xdut.thr) v(xdut.vbld) v(inj) v(in) i(vbias)"]
+rows += [" ".join(f"{value:.12e}" for value in row) for row in zip(*columns)]
+Path(name).write_text("\n".join(rows) + "\n")
+log.write_text(f"cinj_deck = 1.0e-14\n@c.xcinj.c1[capacitance] = {scale * 1e-14:.9e}\n")
+"""
+
+
+def test_command_on_a_behavioural_channel(fake_bench, capsys):
+    (fake_bench.parent / "bin" / "ngspice").write_text(FAKE_CHANNEL)
+    trim.main()
+    figures = {}
+    for line in capsys.readouterr().out.splitlines():
+        name, value = line.split(" = ")
+        figures[name] = float(value)
+
+    gain, units, resistance = 30e-6, 70, 150e3
+    ith = 0.5 * 2235 * gain + 0.05
+    ith /= resistance * (1 + 16 / units)
+    step = resistance * ith / units / gain
+    assert figures["ith_na"] == pytest.approx(ith * 1e9, rel=1e-3)
+    assert figures["target_e"] == pytest.approx(1117.5, abs=trim.FINE_E)
+    assert figures["step_e"] == pytest.approx(step, rel=0.02)
+    untrimmed = figures["target_e"] + 200
+    assert figures["thr_untrimmed_e"] == pytest.approx(untrimmed, abs=trim.FINE_E)
+    code = 16 + round(-200 / step)
+    assert figures["code"] == code
+    assert figures["thr_trimmed_e"] == pytest.approx(untrimmed + (code - 16) * step, abs=trim.FINE_E)
+    assert figures["thr_untrimmed_lsb"] == pytest.approx(figures["thr_untrimmed_e"] / figures["step_e"], rel=1e-5)
+    assert figures["q_inj_e"] == pytest.approx(2235, rel=1e-6)
+    assert figures["det_leak_pa"] == pytest.approx(60, rel=1e-6)
