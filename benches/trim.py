@@ -29,7 +29,7 @@ SPACING_MIN   = 15e-6
 SPACING_MAX   = 40e-6
 RISE          = 10e-9         # injection edge
 CHARGE_WINDOW = 1e-6          # injection node read again after each edge
-STEP_MAX      = 100e-9        # transient step limit
+STEP_LIMITS   = (100e-9, 20e-9) # transient step limit, and the one retry after a stalled step
 FINE_E        = 4             # resolution
 NOMINAL_SPAN  = 100           # search half-widths around a predicted threshold
 SAMPLE_SPAN   = 250
@@ -79,12 +79,16 @@ class Bench:
         self.nominal.write_text(lib.nominal_header(self.header.read_text()))
         self.runs = 0
         self.seconds = 0.0
+        self.retries = 0
         self.spacing = None
         self.draws = {}
 
-    def deck(self, name, header, ith, code, source, stop):
+    def deck(self, name, header, ith, code, source, stop, step):
         # The fixture's supply ramps from 0 V, so its operating point is the unpowered circuit.
         # Holding VDD at its final value instead starts every transient from the powered DC state.
+        # trtol=1 keeps the step small enough to follow the comparator's regeneration, which
+        # stalled about one run in seven at ss_cold with the default of 7. A run that still
+        # stalls is repeated once with the finer step limit.
         includes = [header, self.netlist, self.channel, self.frontend]
         lines = [f"* trim {name}"]
         lines += [f".include {path}" for path in includes]
@@ -92,7 +96,7 @@ class Bench:
             f".param ith = {ith:.6e}",
             f".param trim = {code}",
             source.rstrip(),
-            ".options method=gear reltol=1e-4",
+            ".options method=gear reltol=1e-4 trtol=1",
             ".meas tran cinj_deck param='cinj'",
             ".save " + " ".join(VECTORS),
             ".control",
@@ -100,7 +104,7 @@ class Bench:
             "set wr_singlescale",
             "set wr_vecnames",
             f"alter @vdd[pwl] = [ 0 {self.vdd} 1 {self.vdd} ]",
-            f"tran {STEP_MAX:.3e} {stop:.6e} 0 {STEP_MAX:.3e}",
+            f"tran {step:.3e} {stop:.6e} 0 {step:.3e}",
             f"wrdata {name}.txt " + " ".join(VECTORS),
             f"print {CINJ_DEVICE}",
             ".endc",
@@ -117,18 +121,23 @@ class Bench:
         wave.unlink(missing_ok=True)
         log.unlink(missing_ok=True)
         source = lib.pwl_source("VINJ", "injs", "0", points)
-        deck.write_text(self.deck(name, header, ith, code, source, stop))
         (self.folder / ".spiceinit").write_text(self.spiceinit)
 
-        start = time.monotonic()
-        result = subprocess.run(["ngspice", "-b", "-o", log.name, deck.name], cwd=self.folder,
-                                stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-        self.seconds += time.monotonic() - start
-        text = (log.read_text(errors="replace") if log.is_file() else "") + result.stdout
-        try:
-            lib.check_log(text)
-        except MeasureError as error:
-            raise MeasureError(f"{deck.name}: {error}") from None
+        for attempt, step in enumerate(STEP_LIMITS, 1):
+            deck.write_text(self.deck(name, header, ith, code, source, stop, step))
+            start = time.monotonic()
+            result = subprocess.run(["ngspice", "-b", "-o", log.name, deck.name], cwd=self.folder,
+                                    stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+            self.seconds += time.monotonic() - start
+            text = (log.read_text(errors="replace") if log.is_file() else "") + result.stdout
+            try:
+                lib.check_log(text)
+                break
+            except MeasureError as error:
+                if "Timestep too small" in str(error) and attempt < len(STEP_LIMITS):
+                    self.retries += 1
+                    continue
+                raise MeasureError(f"{deck.name}: {error}") from None
         if result.returncode != 0:
             raise MeasureError(f"{deck.name}: ngspice exit status {result.returncode}")
         if not wave.is_file():
@@ -339,7 +348,7 @@ def main():
         "spacing_us":        photon["spacing"] * 1e6,
     }
     print(lib.format_figures(figures))
-    print(f"trim: {bench.runs} runs, {bench.seconds:.0f} s in ngspice, "
+    print(f"trim: {bench.runs} runs, {bench.retries} repeated with the finer step, {bench.seconds:.0f} s in ngspice, "
           f"{time.monotonic() - started:.0f} s in all", file=sys.stderr)
 
 

@@ -28,7 +28,7 @@ XCW2    PRE2  VSS   cparasitic    c=20f
 * The hysteresis current is added to PRE2 only while OUT is high, so the rising
 * trip stays at THR and only the falling trip moves down.
 XMH1    PRE2  DRVB  HYST  VDD   sg13_lv_pmos  w=0.5u  l=0.5u               $ switch, on while OUT is high
-XMH2    VSS   OUT   HYST  VDD   sg13_lv_pmos  w=0.5u  l=0.5u               $ dump, on while OUT is low
+XMH2    VSS   DRV   HYST  VDD   sg13_lv_pmos  w=0.5u  l=0.5u               $ dump, gated a stage earlier so it closes before XMH1 opens
 
 * latch stage
 XMP3    LATA  PRE1  TAIL2 VDD   sg13_lv_pmos  w=1u    l=1u                 $ gm/ID 21, small for a fast PRE node

@@ -31,7 +31,7 @@ XMPM    THR   GATE  VDD   VDD   sg13_lv_pmos  w=9u    l=8u    ng=9         $ 9 u
 XCW2    THR   VSS   cparasitic    c=10f
 
 * bit inverters
-XI0N    T0B   T0    VSS   VSS   sg13_lv_nmos  w=0.3u  l=0.13u
+XI0N    T0B   T0    VSS   VSS   sg13_lv_nmos  w=0.3u  l=0.13u               $ minimum inverters, the bits are static
 XI0P    T0B   T0    VDD   VDD   sg13_lv_pmos  w=0.6u  l=0.13u
 XI1N    T1B   T1    VSS   VSS   sg13_lv_nmos  w=0.3u  l=0.13u
 XI1P    T1B   T1    VDD   VDD   sg13_lv_pmos  w=0.6u  l=0.13u

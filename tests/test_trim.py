@@ -564,3 +564,42 @@ def test_command_on_a_behavioural_channel(fake_bench, capsys):
     assert figures["thr_untrimmed_lsb"] == pytest.approx(figures["thr_untrimmed_e"] / figures["step_e"], rel=1e-5)
     assert figures["q_inj_e"] == pytest.approx(2235, rel=1e-6)
     assert figures["det_leak_pa"] == pytest.approx(60, rel=1e-6)
+
+
+def test_command_refines_ith_on_a_bent_thr(fake_bench, capsys):
+    bent = FAKE_CHANNEL.replace("thr = VBLD + RTH * ith * (1 + code / UNITS)",
+                                "thr = VBLD + RTH * ith * (1 + code / UNITS) - 2.0 * (RTH * ith) ** 2")
+    (fake_bench.parent / "bin" / "ngspice").write_text(bent)
+    trim.main()
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+
+    gain, units, resistance = 30e-6, 70, 150e3
+    above = 0.5 * 2235 * gain + 0.05
+    slope = 1 + 16 / units
+    swing = (slope - (slope ** 2 - 8.0 * above) ** 0.5) / 4.0
+    assert float(figures["ith_na"]) == pytest.approx(swing / resistance * 1e9, rel=2e-3)
+
+
+def test_a_stalled_run_is_repeated_once_with_the_finer_step(fake_bench, capsys):
+    stalling = FAKE_CHANNEL.replace(
+        'name = re.search(r"^wrdata (\\S+)", deck, re.M).group(1)',
+        'name = re.search(r"^wrdata (\\S+)", deck, re.M).group(1)\n'
+        'if re.search(r"^tran 1\\.000e-07 ", deck, re.M) and "nominal_thr" in name:\n'
+        '    log.write_text("doAnalyses: TRAN:  Timestep too small; time = 1e-05\\n")\n'
+        '    sys.exit(1)')
+    assert stalling != FAKE_CHANNEL
+    (fake_bench.parent / "bin" / "ngspice").write_text(stalling)
+    trim.main()
+    assert "ith_na" in capsys.readouterr().out
+
+
+def test_a_run_that_stalls_at_every_step_fails(fake_bench):
+    stalling = FAKE_CHANNEL.replace(
+        'name = re.search(r"^wrdata (\\S+)", deck, re.M).group(1)',
+        'name = re.search(r"^wrdata (\\S+)", deck, re.M).group(1)\n'
+        'if "nominal_thr" in name:\n'
+        '    log.write_text("doAnalyses: TRAN:  Timestep too small; time = 1e-05\\n")\n'
+        '    sys.exit(1)')
+    (fake_bench.parent / "bin" / "ngspice").write_text(stalling)
+    with pytest.raises(MeasureError, match="Timestep too small"):
+        trim.main()
