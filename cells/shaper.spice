@@ -27,7 +27,7 @@ XMTE  SFB   IBSH  VDD   VDD  sg13_lv_pmos w=8u    l=20u  ng=8
 XMTF  SFC   IBSH  VDD   VDD  sg13_lv_pmos w=5u    l=20u  ng=5
 
 * feedback triplet on VFB - VBL, VFB tied to VSH one level up
-XMFA1 VSH   VFB   SFA   VDD  sg13_lv_pmos w=8.8u  l=2u   ng=11 $ one seventh of the input width keeps the density
+XMFA1 VSH   VFB   SFA   VDD  sg13_lv_pmos w=8.8u  l=2u   ng=11 $ about a quarter of the input width keeps the density
 XMFA2 N2    VBL   SFA   VDD  sg13_lv_pmos w=0.8u  l=2u   ng=1
 XMFB1 VSH   VFB   SFB   VDD  sg13_lv_pmos w=0.8u  l=2u   ng=1
 XMFB2 N2    VBL   SFB   VDD  sg13_lv_pmos w=8.8u  l=2u   ng=11

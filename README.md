@@ -22,23 +22,28 @@ trims.
 ## Results
 
 The table gives the first transistor cut as simulated by `make test` (`signoff run
-signoff/channel.toml`), on the schematic with estimated wire loads; nothing is extracted yet. The
-figures are the worst over the four corners (tt 1.2 V 27 C, ss 1.08 V at -20 C and 70 C, ff 1.32 V
--20 C) unless the row names one corner. Rows that are not met are listed in `signoff/pending`.
+signoff/channel.toml`), on the schematic with estimated wire loads. Nothing is extracted yet. The
+figures cover the four corners (tt at 1.2 V and 27 C, ss at 1.08 V and -20 C or 70 C, ff at 1.32 V and
+-20 C), and power is held at tt only. Every row below is met on the schematic.
 
-| Row                        | Limit             | Schematic result                         |
-|----------------------------|-------------------|------------------------------------------|
-| 50 pulses at 200 kHz       | 50 counts         | RESULT_COUNT                             |
-| ENC at 1 us peaking        | 140 e- rms        | RESULT_ENC                               |
-| peaking time               | 0.85 to 1.15 us   | RESULT_PEAK                              |
-| gain at the shaper output  | 20 to 45 uV/e-    | RESULT_GAIN                              |
-| peak at 200 kHz            | within 10 %       | RESULT_RATE                              |
-| CSA phase margin           | 55 deg or more    | RESULT_CSAPM                             |
-| shaper loop phase margin   | 55 deg or more    | RESULT_SHPM                              |
-| start-up                   | 500 us or less    | RESULT_STARTUP                           |
-| dispersion after trim      | 20 e- rms         | RESULT_DISP                              |
-| untrimmed sigma / DAC step | 5 LSB or less     | RESULT_RANGE                             |
-| power at tt                | 60 uW             | RESULT_POWER                             |
+| Row                        | Limit           | Schematic result                  |
+|----------------------------|-----------------|-----------------------------------|
+| 50 pulses at 200 kHz       | 50 counts       | 50 at all four corners            |
+| ENC at 1 us peaking        | 140 e- rms      | 116 at tt, 127 worst (ss_hot)     |
+| peaking time               | 0.85 to 1.15 us | 0.91 to 1.13 us                   |
+| gain at the shaper output  | 20 to 45 uV/e-  | 28.7 to 37.7 uV/e-                |
+| peak at 200 kHz            | within 10 %     | 0.85 % worst                      |
+| CSA phase margin           | 55 deg or more  | 90 deg worst (ss_cold)            |
+| shaper loop phase margin   | 55 deg or more  | 78 deg worst (ss_cold)            |
+| start-up                   | 500 us or less  | 412 us worst (ss_hot)             |
+| dispersion after trim      | 20 e- rms       | 13.6 to 19.9 e- (19.9 at ss_cold) |
+| untrimmed sigma / DAC step | 5 LSB or less   | 3.2 to 4.5 LSB                    |
+| power at tt                | 60 uW           | 35.3 uW                           |
+
+The untrimmed threshold spread is 185 to 232 e- rms over the 20 fixed-seed mismatch samples of each
+corner, and the DAC step is about 50 e- at tt. The dispersion after trim meets its row with almost no
+margin at ss_cold, where the step is larger (design notes, section 2.3). The stretch goals (ENC of
+90 e- at tt, dispersion of 8 e-) are not met.
 
 Not built yet, and listed in `signoff/pending`: the drawn and extracted CSA core with its
 configuration of kind analog, the Verilog-A model and its agreement row, the threshold-scan S-curves
