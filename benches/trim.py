@@ -118,12 +118,12 @@ class Bench:
         deck = self.folder / f"{name}.sp"
         log = self.folder / f"{name}.log"
         wave = self.folder / f"{name}.txt"
-        wave.unlink(missing_ok=True)
-        log.unlink(missing_ok=True)
         source = lib.pwl_source("VINJ", "injs", "0", points)
         (self.folder / ".spiceinit").write_text(self.spiceinit)
 
         for attempt, step in enumerate(STEP_LIMITS, 1):
+            wave.unlink(missing_ok=True)
+            log.unlink(missing_ok=True)
             deck.write_text(self.deck(name, header, ith, code, source, stop, step))
             start = time.monotonic()
             result = subprocess.run(["ngspice", "-b", "-o", log.name, deck.name], cwd=self.folder,
