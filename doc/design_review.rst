@@ -1,6 +1,6 @@
-===========================
+=============================
 Sakstripchannel design review
-===========================
+=============================
 
 The plan was reviewed by reading it against the requirements before any circuit
 was drawn, and a second set of cases was worked through later. Each finding
@@ -31,8 +31,8 @@ covers it.
      - Gm-C integrator of two PMOS multi-tanh triplets on PTAT tails, G set by a
        tail ratio (4.1), tau2 by C2 over gm_fb.
      - rate (count_tt, count_all); pulse (gain at 224, 2235 and 6705 e)
-     - counts met at the four corners; 6705 e gain about 20 % below the 2235 e
-       gain (pulse, printed)
+     - counts met at the four corners; 6705 e gain about 17 % below the 2235 e
+       gain at tt (pulse, printed)
    * - DR2
      - serious
      - ITH returned through VBL moves the shaper reference, the LSB and Rf.
@@ -46,7 +46,7 @@ covers it.
      - Mf and the replica ratio (six units) sized from the 8 keV transient with
        60 pA present; IRF PTAT.
      - pulse (gain, peaking) at every corner
-     - peaking 0.90 to 1.12 us, gain 29 to 39 uV/e
+     - peaking 0.91 to 1.13 us, gain 28.7 to 37.7 uV/e
    * - DR4
      - serious
      - A PTAT trim unit on a fixed RTH lets the LSB swing with the corner, and
@@ -103,7 +103,7 @@ covers it.
      - Both time constants set by reference currents over MIM; nominal peaking
        near 1.0 us.
      - pulse (peaking) at every corner
-     - 0.90 to 1.12 us
+     - 0.91 to 1.13 us
    * - DR12
      - serious
      - A sample that sets the global ITH from its own baseline hides its own
