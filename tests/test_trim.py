@@ -580,26 +580,26 @@ def test_command_refines_ith_on_a_bent_thr(fake_bench, capsys):
     assert float(figures["ith_na"]) == pytest.approx(swing / resistance * 1e9, rel=2e-3)
 
 
-def test_a_stalled_run_is_repeated_once_with_the_finer_step(fake_bench, capsys):
+def stalling_channel(condition):
+    # the behavioural channel, stalling on its time step wherever condition holds
     stalling = FAKE_CHANNEL.replace(
         'name = re.search(r"^wrdata (\\S+)", deck, re.M).group(1)',
         'name = re.search(r"^wrdata (\\S+)", deck, re.M).group(1)\n'
-        'if re.search(r"^tran 1\\.000e-07 ", deck, re.M) and "nominal_thr" in name:\n'
+        f'if {condition}:\n'
         '    log.write_text("doAnalyses: TRAN:  Timestep too small; time = 1e-05\\n")\n'
         '    sys.exit(1)')
     assert stalling != FAKE_CHANNEL
-    (fake_bench.parent / "bin" / "ngspice").write_text(stalling)
+    return stalling
+
+
+def test_a_stalled_run_is_repeated_once_with_the_finer_step(fake_bench, capsys):
+    condition = 're.search(r"^tran 1\\.000e-07 ", deck, re.M) and "nominal_thr" in name'
+    (fake_bench.parent / "bin" / "ngspice").write_text(stalling_channel(condition))
     trim.main()
     assert "ith_na" in capsys.readouterr().out
 
 
 def test_a_run_that_stalls_at_every_step_fails(fake_bench):
-    stalling = FAKE_CHANNEL.replace(
-        'name = re.search(r"^wrdata (\\S+)", deck, re.M).group(1)',
-        'name = re.search(r"^wrdata (\\S+)", deck, re.M).group(1)\n'
-        'if "nominal_thr" in name:\n'
-        '    log.write_text("doAnalyses: TRAN:  Timestep too small; time = 1e-05\\n")\n'
-        '    sys.exit(1)')
-    (fake_bench.parent / "bin" / "ngspice").write_text(stalling)
+    (fake_bench.parent / "bin" / "ngspice").write_text(stalling_channel('"nominal_thr" in name'))
     with pytest.raises(MeasureError, match="Timestep too small"):
         trim.main()
