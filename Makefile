@@ -13,6 +13,11 @@ all: test
 sim:
 	signoff sim signoff/channel.toml rate --corner tt
 
+# CSA core GDS from the kit's PCells, needed before sign-off
+.PHONY: layout
+layout:
+	$(PYTHON) layout/csa_core.py
+
 # gm/ID tables from ngspice sweeps
 tables:
 	$(PYTHON) sizing/gmid.py --out build/gmid

@@ -3,6 +3,10 @@
 .include benches/frontend.inc
 .option sparse
 
+* strip leakage as a diode, at 1e-9 of its area while the gain transient runs
+DDET    in      vbias   dstrip area={max(leak_noise, 1e-9)}
+.model  dstrip  d (is=60p n=1 xti=0 eg=1e-4 tnom=27 cjo=10f)
+
 * 224 e, a tenth of a photon, sets the small-signal gain per electron
 .param vsmall = 'vstep*224/2235'
 VINJ    injs    0       dc 0 pwl(0 0 50u 0 50.01u {vsmall}) ac 1
@@ -27,11 +31,20 @@ set in_tran = $&in_tran
 set det_leak_pa = $&leak_avg
 
 * the noise analysis sees this operating point, so check it against the transient
+* The supply is held again after the reset, because a failed operating point
+* falls back to a transient op at t = 0, where the ramped supply is still 0 V.
+* A run whose operating point does not reproduce the transient is void.
 save all
 alterparam leak_noise = 1
 reset
+alter @vdd[pwl] = [ 0 $supply_dc 1 $supply_dc ]
 op
 let op_error_mv = abs(v(xdut.vsh) - $base_tran)*1e3
+let in_error_mv = abs(v(in) - $in_tran)*1e3
+if op_error_mv gt 1 or in_error_mv gt 1
+  echo "error: operating point differs from the transient by $&op_error_mv mV at VSH and $&in_error_mv mV at IN"
+  quit 1
+end
 set op_error_mv = $&op_error_mv
 
 * output noise

@@ -22,7 +22,7 @@ VINJ    injs    0       pwl(0 0 20u 0 20.01u {vstep} 60u {vstep} 60.01u {2*vstep
 + 290.01u {48*vstep} 295u {48*vstep} 295.01u {49*vstep} 300u {49*vstep} 300.01u {50*vstep} 305u {50*vstep}
 + 305.01u {51*vstep})
 
-.save v(xdut.vsh) v(xdut.thr) v(out) v(vdd) i(vbias) v(inj) v(in)
+.save v(xdut.vsh) v(xdut.thr) v(xdut.vref) v(out) v(vdd) i(vbias) v(inj) v(in)
 .control
 set num_threads=1
 
@@ -30,7 +30,10 @@ set num_threads=1
 let supply_dc = @vdd[dc]
 set supply_dc = $&supply_dc
 
-* isolated pulse, then THR at two values of ITH (THR is linear in ITH)
+* isolated pulse, then THR at two values of ITH
+* THR - VREF is linear in ITH. VREF itself moves with ITH, but the baseline
+* servo holds VSH on VREF only over milliseconds, so the solve is made on
+* THR - VREF and the baseline's own distance from VREF.
 alterparam ith_step = 0.5
 alterparam ith_time = 40u
 reset
@@ -40,23 +43,33 @@ meas tran base avg v(xdut.vsh) from=10u to=20u
 meas tran peak max v(xdut.vsh) from=20u to=35u
 meas tran thr_low avg v(xdut.thr) from=32u to=40u
 meas tran thr_high avg v(xdut.thr) from=50u to=55u
+meas tran ref_low avg v(xdut.vref) from=32u to=40u
+meas tran ref_high avg v(xdut.vref) from=50u to=55u
+meas tran ref_base avg v(xdut.vref) from=10u to=20u
 meas tran leak_avg avg i(vbias) from=10u to=20u
 meas tran inj_before find v(inj) at=19.9u
 meas tran inj_after find v(inj) at=35u
 meas tran in_before find v(in) at=19.9u
 meas tran in_after find v(in) at=35u
 let amp = peak - base
-let target = base + amp/2
-let ith_set = 40n + (target - thr_low)*20n/(thr_high - thr_low)
+let above_low = thr_low - ref_low
+let above_high = thr_high - ref_high
+let above_set = amp/2 + base - ref_base
+let ith_set = 40n + (above_set - above_low)*20n/(above_high - above_low)
 let det_leak_pa = -leak_avg*1e12
 let cinj_sim = @c.xcinj.c1[capacitance]
 let q_inj_e = cinj_sim*(inj_after - inj_before - in_after + in_before)/1.602176634e-19
 set base = $&base
 set amp = $&amp
-set target = $&target
 set ith_set = $&ith_set
 set det_leak_pa = $&det_leak_pa
 set q_inj_e = $&q_inj_e
+
+* a solved current outside the DAC's range voids the run
+if ith_set le 5n or ith_set ge 200n
+  echo "error: solved ITH $&ith_set A lies outside 5 to 200 nA"
+  quit 1
+end
 alterparam ith_step = 0
 alterparam ith = $ith_set
 reset
@@ -65,8 +78,9 @@ reset
 alter @vdd[pwl] = [ 0 $supply_dc 1 $supply_dc ]
 tran 0.2u 312u
 meas tran thr_run avg v(xdut.thr) from=45u to=59u
+meas tran base_run avg v(xdut.vsh) from=45u to=59u
 meas tran supply avg v(vdd) from=45u to=59u
-let thr_err_mv = (thr_run - $target)*1e3
+let thr_err_mv = (thr_run - base_run - $amp/2)*1e3
 
 * rising edges of OUT in the train window
 let window = (time gt 59u) and (time lt 312u)
@@ -83,7 +97,7 @@ while k < 50
   let t_from = 60u + k*5u
   let t_to = t_from + 5u
   meas tran pk max v(xdut.vsh) from=$&t_from to=$&t_to
-  let deviation = abs(pk - $base - $amp)/$amp*100
+  let deviation = abs(pk - base_run - $amp)/$amp*100
   if deviation > worst
     let worst = deviation
   end

@@ -10,11 +10,12 @@ XCINJ   inj     in      cap_cmim w={cinj_side} l={cinj_side}
 RINJ    inj     0       50
 
 * the channel's blocks, with the feedback gates of the shaper on a node of their own
-XCSA    in      in      vcsa  irf   vbl   vbpf  vbnf  vcn   vdd   vss  csa_core
-XSH     vcsa    vbl     vsh   vfb   ibsh  vdd   vss                    shaper
-XDAC    ith     t0      t1    t2    t3    t4    thr   vdd   vss        trimdac
-XDISC   vsh     thr     vbld  out   ibd   vdd   vss                    disc
-XBIAS   ibias   vbpf    vbnf  vcn   vbl   vbld  ibsh  ibd   vdd   vss  bias
+XCSA    in      in      vcsa  irf   irf   vbl   vbpf  vbnf  vcn   vg3   su    vdd   vss  csa_core
+XSH     vcsa    vbl     vsh   vfb   vs    ibsh  vdd   vss                          shaper
+XSV     vsh     vref    vs    sul   sb    ibsh  vdd   vss                          servo
+XDAC    ith     t0      t1    t2    t3    t4    thr   vref  vdd   vss              trimdac
+XDISC   vsh     thr     vref  out   ibd   vdd   vss                                disc
+XBIAS   ibias   vbpf    vbnf  vcn   vg3   vbl   vbl   vref  ibsh  ibd   su    vdd   vss  bias
 
 * loop break: shorted at DC, open at AC
 LBREAK  vsh     vfb     1g

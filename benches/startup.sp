@@ -7,6 +7,10 @@ VINJ    injs    0       0
 .save v(xdut.vsh) v(irf) v(xdut.vcsa) v(out) v(in)
 .control
 set num_threads=1
+
+* the chip's start-up sequence runs after the ramp
+alterparam startup = 1
+reset
 tran 0.2u 1000u uic
 meas tran vsh_final  avg v(xdut.vsh) from=900u to=1000u
 let band = 1m

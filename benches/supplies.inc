@@ -5,7 +5,7 @@
 * parameters
 .param ibias     = 1u                  $ PTAT, at 27 C
 .param irf       = 1.2n                $ reset reference at 27 C
-.param irf_law   = 1                   $ IRF grows as T^irf_law
+.param irf_law   = 2                   $ IRF grows as T^irf_law
 .param ith       = 40n                 $ global threshold current
 .param ith_step  = 0                   $ relative ITH step at ith_time
 .param ith_time  = 1                   $ seconds
@@ -13,6 +13,10 @@
 .param qinj_e    = 2235                $ 8.047 keV in silicon
 .param cinj_side = 2.53e-6             $ injection MIM, 10 fF
 .param tramp     = 10u                 $ supply ramp
+.param startup   = 0                   $ 1 runs the start-up sequence after the ramp
+.param t_su      = 120u                $ CSA start-up switch and bias filter bypass released
+.param t_sul     = 170u                $ servo precharge released
+.param t_sb      = 270u                $ servo boost ended
 .param echarge   = 1.602176634e-19
 .param tkelvin   = 'temper + 273.15'
 
@@ -47,3 +51,12 @@ RT1     t1s     t1      1k
 RT2     t2s     t2      1k
 RT3     t3s     t3      1k
 RT4     t4s     t4      1k
+
+* start-up sequence from the chip's sequencer, 0.3 us edges through the pad
+* resistance; at startup = 0 every line sits at its state after start-up
+BSU     sus     0       v = 'v(vdd)*startup*0.5*(1 - tanh((time - t_su)/0.3u))'
+BSUL    suls    0       v = 'v(vdd)*startup*0.5*(1 - tanh((time - t_sul)/0.3u))'
+BSB     sbs     0       v = 'v(vdd)*(1 - startup*0.5*(1 - tanh((time - t_sb)/0.3u)))'
+RSU     sus     su      1k
+RSUL    suls    sul     1k
+RSB     sbs     sb      1k

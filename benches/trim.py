@@ -5,6 +5,7 @@
 
 import math
 import os
+import resource
 import subprocess
 import sys
 import time
@@ -20,6 +21,7 @@ from trimlib import MeasureError
 # ==============================================================================
 
 PHOTON_E      = 2235          # 8.047 keV in silicon
+TARGET_E      = PHOTON_E / 2
 LEAD          = 30e-6         # operating point to first pulse
 SETTLE_CHECK  = 20e-6         # baseline compared this long before the first pulse
 BASELINE_TIME = 5e-6          # baseline average before a pulse
@@ -29,11 +31,16 @@ SPACING_MIN   = 15e-6
 SPACING_MAX   = 40e-6
 RISE          = 10e-9         # injection edge
 CHARGE_WINDOW = 1e-6          # injection node read again after each edge
-STEP_LIMITS   = (100e-9, 20e-9) # transient step limit, and the one retry after a stalled step
+PRINT_STEP    = 100e-9
+PHOTON_STEPS  = (100e-9, 20e-9) # transient step limit, and the one retry after a stalled step
+STAIR_STEPS   = (1e-6, 100e-9)
+PAUSE_GUARD   = 0.2e-6        # pause before the next pulse
+PULSES        = 40            # staircase length the source holds
+SEGMENT       = 4             # pulses in one transient at most
 FINE_E        = 4             # resolution
-NOMINAL_SPAN  = 100           # search half-widths around a predicted threshold
-SAMPLE_SPAN   = 250
+SAMPLE_SPAN   = 120           # search half-widths around a predicted threshold
 CODE_SPAN     = 60
+CONFIRM_SPAN  = 20
 WIDEST_SPAN   = 2000
 DRIFT_LIMIT   = 0.3e-3        # baseline drift allowed, V
 CHARGE_LIMIT  = 0.01          # charge read from the waveform against the programmed one
@@ -41,7 +48,7 @@ ITH_START     = 40e-9
 ITH_REFINE    = 3             # secant steps on the nominal THR, at most
 ITH_TOLERANCE = 0.1e-3        # THR against half the photon, V
 
-VECTORS = ["v(out)", "v(xdut.vsh)", "v(xdut.thr)", "v(xdut.vbld)", "v(inj)", "v(in)", "i(vbias)"]
+VECTORS = ["v(out)", "v(xdut.vsh)", "v(xdut.thr)", "v(inj)", "v(in)", "i(vbias)"]
 
 CINJ_DEVICE = "@c.xcinj.c1[capacitance]"
 
@@ -77,83 +84,177 @@ class Bench:
         self.spiceinit = SPICEINIT.format(kit=kit, root=root)
         self.nominal = self.folder / "trim_nominal_header.spice"
         self.nominal.write_text(lib.nominal_header(self.header.read_text()))
-        self.runs = 0
-        self.seconds = 0.0
+        self.sessions = 0
+        self.transients = 0
         self.retries = 0
-        self.spacing = None
         self.draws = {}
 
-    def deck(self, name, header, ith, code, source, stop, step):
+
+class Session:
+    # One ngspice process on one header, driven through its pipe, so the kit is loaded
+    # once and the next staircase can follow from the last one.
+    def __init__(self, bench, name, header, spacing):
+        self.bench = bench
+        self.header = header
+        self.spacing = spacing
+        bench.sessions += 1
+        self.name = f"trim_{bench.sessions:02d}_{name}"
+        self.deck = bench.folder / f"{self.name}.sp"
+        self.log = bench.folder / f"{self.name}.log"
+        self.marks = 0
+        self.deck.write_text(self.netlist())
+        self.log.write_text("")
+        (bench.folder / ".spiceinit").write_text(bench.spiceinit)
+        self.process = subprocess.Popen(["ngspice", "-p", self.deck.name], cwd=bench.folder,
+                                        stdin=subprocess.PIPE, stdout=subprocess.PIPE,
+                                        stderr=subprocess.STDOUT, text=True, bufsize=1)
+        try:
+            self.checked(["set num_threads=1", "set wr_singlescale", "set wr_vecnames"])
+        except MeasureError:
+            self.process.kill()
+            self.process.wait()
+            self.process.stdout.close()
+            raise
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, kind, error, trace):
+        if self.process.poll() is None:
+            if kind is None:
+                self.process.stdin.write("quit\n")
+                self.process.stdin.close()
+            else:
+                self.process.kill()
+        status = self.process.wait()
+        self.process.stdout.close()
+        if kind is None and status != 0:
+            raise MeasureError(f"{self.deck.name}: ngspice exit status {status}")
+        return False
+
+    def netlist(self):
         # The fixture's supply ramps from 0 V, so its operating point is the unpowered circuit.
         # Holding VDD at its final value instead starts every transient from the powered DC state.
         # trtol=1 keeps the step small enough to follow the comparator's regeneration, which
-        # stalled about one run in seven at ss_cold with the default of 7. A run that still
-        # stalls is repeated once with the finer step limit.
-        includes = [header, self.netlist, self.channel, self.frontend]
-        lines = [f"* trim {name}"]
+        # stalled about one run in seven at ss_cold with the default of 7.
+        bench = self.bench
+        includes = [self.header, bench.netlist, bench.channel, bench.frontend]
+        lines = [f"* trim {self.name}"]
         lines += [f".include {path}" for path in includes]
+        lines += [f".param ith = {ITH_START:.6e}", f".param trim = {lib.CODE_MID}"]
+        lines += [f".param q{index} = 0" for index in range(1, PULSES + 1)]
         lines += [
-            f".param ith = {ith:.6e}",
-            f".param trim = {code}",
-            source.rstrip(),
+            lib.staircase_source("VINJ", "injs", "0", LEAD, self.spacing, RISE, PULSES).rstrip(),
             ".options method=gear reltol=1e-4 trtol=1",
             ".meas tran cinj_deck param='cinj'",
             ".save " + " ".join(VECTORS),
-            ".control",
-            "set num_threads=1",
-            "set wr_singlescale",
-            "set wr_vecnames",
-            f"alter @vdd[pwl] = [ 0 {self.vdd} 1 {self.vdd} ]",
-            f"tran {step:.3e} {stop:.6e} 0 {step:.3e}",
-            f"wrdata {name}.txt " + " ".join(VECTORS),
-            f"print {CINJ_DEVICE}",
-            ".endc",
             ".end",
         ]
         return "\n".join(lines) + "\n"
 
-    def simulate(self, name, header, ith, code, points, stop):
-        self.runs += 1
-        name = f"trim_{self.runs:02d}_{name}"
-        deck = self.folder / f"{name}.sp"
-        log = self.folder / f"{name}.log"
-        wave = self.folder / f"{name}.txt"
-        source = lib.pwl_source("VINJ", "injs", "0", points)
-        (self.folder / ".spiceinit").write_text(self.spiceinit)
+    def command(self, lines):
+        # every answer ends at an echoed mark, because the pipe gives no other end
+        self.marks += 1
+        mark = f"@@trim_{self.marks}"
+        try:
+            self.process.stdin.write("\n".join(lines + [f"echo {mark}"]) + "\n")
+            self.process.stdin.flush()
+        except BrokenPipeError:
+            raise MeasureError(f"{self.deck.name}: ngspice has ended") from None
+        answer = []
+        for line in self.process.stdout:
+            if line.strip() == mark:
+                break
+            answer.append(line)
+        else:
+            with self.log.open("a") as log:
+                log.write("".join(answer))
+            raise MeasureError(f"{self.deck.name}: ngspice ended before {lines[-1]!r} was answered")
+        text = "".join(answer)
+        with self.log.open("a") as log:
+            log.write(text)
+        return text
 
-        for attempt, step in enumerate(STEP_LIMITS, 1):
+    def checked(self, lines):
+        text = self.command(lines)
+        try:
+            lib.check_log(text)
+        except MeasureError as error:
+            raise MeasureError(f"{self.deck.name}: {error}") from None
+        return text
+
+    def prepare(self, ith, code, levels):
+        # reset drops every alter, so the supply is held again after it
+        lines = [f"alterparam ith = {ith:.6e}", f"alterparam trim = {code}"]
+        lines += [f"alterparam q{index} = {level:.3f}" for index, level in enumerate(levels, 1)]
+        lines += ["reset", f"alter @vdd[pwl] = [ 0 {self.bench.vdd} 1 {self.bench.vdd} ]"]
+        self.checked(lines)
+
+    def operating_point(self, ith, code):
+        self.prepare(ith, code, [0.0] * PULSES)
+        text = self.checked(["op", "print v(xdut.thr) v(xdut.vsh)"])
+        return {"thr": lib.log_value(text, "v(xdut.thr)"), "baseline": lib.log_value(text, "v(xdut.vsh)")}
+
+    def transient(self, label, ith, code, charges, steps, extra=None):
+        # Pulse by pulse, the run pauses before the next pulse arrives and ends extra pulses
+        # after the first that fired, because a firing pulse costs three quiet ones.
+        # Without extra, it runs to the end of the last pulse in one go.
+        times = lib.staircase(charges, LEAD, self.spacing)
+        levels = lib.staircase_levels(charges, PULSES)
+        stop = times[-1] + self.spacing
+        pauses = [when + self.spacing - PAUSE_GUARD for when in times] if extra is not None else [stop]
+        name = f"{self.name}_{label}"
+        wave = self.bench.folder / f"{name}.txt"
+        for attempt, step in enumerate(steps, 1):
             wave.unlink(missing_ok=True)
-            log.unlink(missing_ok=True)
-            deck.write_text(self.deck(name, header, ith, code, source, stop, step))
-            start = time.monotonic()
-            result = subprocess.run(["ngspice", "-b", "-o", log.name, deck.name], cwd=self.folder,
-                                    stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-            self.seconds += time.monotonic() - start
-            text = (log.read_text(errors="replace") if log.is_file() else "") + result.stdout
+            self.prepare(ith, code, levels)
             try:
-                lib.check_log(text)
+                text, reached = self.pulses(pauses, step, stop, extra)
                 break
             except MeasureError as error:
-                if "Timestep too small" in str(error) and attempt < len(STEP_LIMITS):
-                    self.retries += 1
+                if "Timestep too small" in str(error) and attempt < len(steps):
+                    self.bench.retries += 1
                     continue
-                raise MeasureError(f"{deck.name}: {error}") from None
-        if result.returncode != 0:
-            raise MeasureError(f"{deck.name}: ngspice exit status {result.returncode}")
-        if not wave.is_file():
-            raise MeasureError(f"{deck.name}: no waveform written")
-        data = lib.read_waveform(wave, VECTORS)
-        cinj = lib.log_value(text, CINJ_DEVICE)
-        data["cinj"] = cinj
-        data["cinj_scale"] = cinj / lib.log_value(text, "cinj_deck")
+                raise MeasureError(f"{name}: {error}") from None
+        self.bench.transients += 1
 
-        # every run of one header must repeat its mismatch draw, and Cinj shows it
-        drawn = self.draws.setdefault(header, cinj)
+        written = self.checked([f"wrdata {wave.name} " + " ".join(VECTORS), f"print {CINJ_DEVICE}"])
+        if not wave.is_file():
+            raise MeasureError(f"{name}: no waveform written")
+        data = lib.read_waveform(wave, VECTORS)
+        cinj = lib.log_value(written, CINJ_DEVICE)
+        data["cinj"] = cinj
+        data["cinj_scale"] = cinj / lib.log_repeated(text + written, "cinj_deck")
+
+        # every run on one header must repeat its mismatch draw, and Cinj shows it
+        drawn = self.bench.draws.setdefault(self.header, cinj)
         if abs(cinj / drawn - 1) > 1e-6:
-            raise MeasureError(f"{deck.name}: Cinj is {cinj:.6e} F, {drawn:.6e} F in the first run of this header")
-        if data["time"][-1] < stop * (1 - 1e-6):
-            raise MeasureError(f"{deck.name}: transient ended at {data['time'][-1]:.4g} s")
-        return data
+            raise MeasureError(f"{name}: Cinj is {cinj:.6e} F, {drawn:.6e} F in the first run of this header")
+        if data["time"][-1] < pauses[reached - 1] * (1 - 1e-6):
+            raise MeasureError(f"{name}: transient ended at {data['time'][-1]:.4g} s")
+        return data, times[:reached] if extra is not None else times
+
+    def pulses(self, pauses, step, stop, extra):
+        text = ""
+        fired = None
+        start = f"tran {PRINT_STEP:.3e} {stop:.6e} 0 {step:.3e}"
+        for index, pause in enumerate(pauses):
+            lines = ["delete all"]
+            if index == 0:
+                lines += [f"save {vector}" for vector in VECTORS]
+            if pause < stop:
+                lines.append(f"stop when time > {pause:.6e}")
+            lines.append(start if index == 0 else "resume")
+            lines.append("print maximum(v(out))")
+            answer = self.checked(lines)
+            text += answer
+            if extra is None:
+                continue
+            if fired is None and lib.log_value(answer, "maximum(v(out))") > self.bench.vdd / 2:
+                fired = index
+            if fired is not None and index >= fired + extra:
+                return text, index + 1
+        return text, len(pauses)
 
 
 # ==============================================================================
@@ -175,7 +276,6 @@ def quiet_state(data, first, vdd, out_low=True):
     return {
         "baseline": baseline,
         "thr": lib.mean_over(time_axis, data["v(xdut.thr)"], first - BASELINE_TIME, first),
-        "vbld": lib.mean_over(time_axis, data["v(xdut.vbld)"], first - BASELINE_TIME, first),
         "leak": -lib.mean_over(time_axis, data["i(vbias)"], first - BASELINE_TIME, first),
     }
 
@@ -212,29 +312,56 @@ def staircase_counts(data, times, spacing, vdd):
     return counts
 
 
-def quiet_run(bench, label, header, ith, code):
-    data = bench.simulate(label, header, ith, code, [(0.0, 0.0)], LEAD)
-    return quiet_state(data, LEAD, bench.vdd, out_low=False)
-
-
-def run_staircase(bench, label, header, ith, code, charges):
-    times, points = lib.staircase(charges, LEAD, bench.spacing, RISE)
-    data = bench.simulate(label, header, ith, code, points, times[-1] + bench.spacing)
-    try:
-        state = quiet_state(data, times[0], bench.vdd)
-        counts = staircase_counts(data, times, bench.spacing, bench.vdd)
-        delivered = pulse_charges(data, times, charges)
-    except MeasureError as error:
-        raise type(error)(f"{label}: {error}") from None
+def run_staircase(session, label, ith, code, charges, extra):
+    # The baseline servo pulls the baseline down a little with every pulse, so a long
+    # staircase is run as short ones, each from the operating point.
+    counts, delivered, drifts = [], [], []
+    state = None
+    for start in range(0, len(charges), SEGMENT):
+        part = charges[start:start + SEGMENT]
+        more = extra
+        if any(counts):
+            left = extra - (len(counts) - 1 - next(index for index, count in enumerate(counts) if count))
+            if left <= 0:
+                break
+            part, more = part[:left], None
+        segment = f"{label}_{start // SEGMENT + 1}" if len(charges) > SEGMENT else label
+        data, times = session.transient(segment, ith, code, part, STAIR_STEPS, more)
+        try:
+            quiet = quiet_state(data, times[0], session.bench.vdd)
+            counts += staircase_counts(data, times, session.spacing, session.bench.vdd)
+            delivered += pulse_charges(data, times, part)
+        except MeasureError as error:
+            raise type(error)(f"{segment}: {error}") from None
+        drifts.append(staircase_drift(data, times))
+        state = state or quiet
+        if extra is not None and len(times) < len(part):
+            break
+    state["drift"] = max(drifts)
     return counts, delivered, state
 
 
-def threshold(bench, label, header, ith, code, predicted, span):
+def staircase_drift(data, times):
+    baselines = [lib.mean_over(data["time"], data["v(xdut.vsh)"], when - BASELINE_TIME, when) for when in times]
+    return max(baselines) - min(baselines)
+
+
+def fine_threshold(session, label, ith, code, low, high):
+    charges = lib.fine_charges(low, high, FINE_E)
+    counts, delivered, state = run_staircase(session, f"{label}_fine", ith, code, charges, 1)
+    try:
+        first = lib.first_firing(counts)
+    except MeasureError as error:
+        raise type(error)(f"{label}_fine: {error}") from None
+    return 0.5 * (delivered[first - 1] + delivered[first]), state
+
+
+def threshold(session, label, ith, code, predicted, span):
     # coarse bracket around the prediction, widened while it misses, then a fine staircase across it
     while True:
         step = lib.coarse_step(span, FINE_E)
         charges = lib.coarse_charges(predicted - span, predicted + span, step)
-        counts, _, _ = run_staircase(bench, f"{label}_coarse", header, ith, code, charges)
+        counts, _, _ = run_staircase(session, f"{label}_coarse", ith, code, charges, 0)
         try:
             below, above = lib.bracket(charges, counts)
             break
@@ -245,21 +372,27 @@ def threshold(bench, label, header, ith, code, predicted, span):
 
     # One step of margin on each side, because the coarse decision at a bracket end can differ
     # from the fine one when the charge lies within the comparator's noise-free trip width.
-    charges = lib.fine_charges(below - FINE_E, above + FINE_E, FINE_E)
-    counts, delivered, state = run_staircase(bench, f"{label}_fine", header, ith, code, charges)
+    return fine_threshold(session, label, ith, code, below - FINE_E, above + FINE_E)
+
+
+def confirm(session, label, ith, code, predicted):
+    # a fine staircase straight across a close prediction, and the full search if it misses
     try:
-        first = lib.first_firing(counts)
-    except MeasureError as error:
-        raise MeasureError(f"{label}_fine: {error}") from None
-    return 0.5 * (delivered[first - 1] + delivered[first]), state
+        return fine_threshold(session, label, ith, code, predicted - CONFIRM_SPAN, predicted + CONFIRM_SPAN)
+    except lib.OutsideWindow:
+        return threshold(session, label, ith, code, predicted, CODE_SPAN)
 
 
-def global_ith(bench):
-    # isolated photon on the nominal channel sets the pulse spacing and the THR target
-    stop = LEAD + TAIL_RUN
-    times, points = lib.staircase([PHOTON_E], LEAD, TAIL_RUN, RISE)
-    data = bench.simulate("nominal_photon", bench.nominal, ITH_START, lib.CODE_MID, points, stop)
-    state = quiet_state(data, LEAD, bench.vdd, out_low=False)
+def above(state):
+    return state["thr"] - state["baseline"]
+
+
+def global_ith(session):
+    # isolated photon on the nominal channel sets the pulse spacing, the gain and the THR target
+    vdd = session.bench.vdd
+    data, times = session.transient("photon", ITH_START, lib.CODE_MID, [PHOTON_E], PHOTON_STEPS)
+    stop = times[0] + TAIL_RUN
+    state = quiet_state(data, LEAD, vdd, out_low=False)
     _, pulse = lib.window(data["time"], data["v(xdut.vsh)"], LEAD, stop)
     amplitude = float(pulse.max()) - state["baseline"]
     if amplitude <= 0:
@@ -269,32 +402,28 @@ def global_ith(bench):
     spacing = max(SPACING_MIN, 1e-6 * math.ceil((settled - LEAD) * 1e6 + 2))
     if spacing > SPACING_MAX:
         raise MeasureError(f"the photon tail needs {(settled - LEAD) * 1e6:.1f} us to settle")
-    bench.spacing = spacing
 
-    # THR is linear in ITH, so a second point gives the current
-    target = state["baseline"] + amplitude / 2
-    headroom = state["thr"] - state["vbld"]
-    if headroom <= 0:
-        raise MeasureError("THR is not above VBLD")
-    ratio = (target - state["vbld"]) / headroom
-    if abs(ratio - 1) < 0.2:
-        ratio = 1.25 if ratio >= 1 else 0.8
-    other = quiet_run(bench, "nominal_thr", bench.nominal, ITH_START * ratio, lib.CODE_MID)
-    points = [(ITH_START, state["thr"]), (ITH_START * ratio, other["thr"])]
+    # THR - baseline is affine in ITH, so a second point gives the current
+    # ITH also returns through VREF, which the baseline servo follows, so the
+    # baseline moves with ITH and only the distance between the two is solved.
+    target = amplitude / 2
+    first = session.operating_point(ITH_START, lib.CODE_MID)
+    other = ITH_START * lib.probe_ratio(above(first), target)
+    points = [(ITH_START, above(first)), (other, above(session.operating_point(other, lib.CODE_MID)))]
     ith = lib.solve_ith(*points[-2], *points[-1], target)
 
     # the DAC leaves its linear range near the rail, so refine on the two latest points
-    for attempt in range(ITH_REFINE):
-        check = quiet_run(bench, f"nominal_thr_{attempt + 2}", bench.nominal, ith, lib.CODE_MID)
-        if abs(check["thr"] - target) <= ITH_TOLERANCE:
+    for _ in range(ITH_REFINE):
+        check = session.operating_point(ith, lib.CODE_MID)
+        if abs(above(check) - target) <= ITH_TOLERANCE:
             break
-        points.append((ith, check["thr"]))
+        points.append((ith, above(check)))
         ith = lib.solve_ith(*points[-2], *points[-1], target)
     else:
-        raise MeasureError(f"THR is still {(check['thr'] - target) * 1e3:.2f} mV from half the photon "
-                           f"after {ITH_REFINE} refinements of ITH")
+        raise MeasureError(f"THR is still {(above(check) - target) * 1e3:.2f} mV from half the photon "
+                           f"above the baseline after {ITH_REFINE} refinements of ITH")
     return ith, {"amplitude": amplitude, "baseline": state["baseline"], "target_thr": target,
-                 "charge": charge, "spacing": spacing}
+                 "charge": charge, "spacing": spacing, "gain": amplitude / charge}
 
 
 # ==============================================================================
@@ -305,35 +434,29 @@ def main():
     started = time.monotonic()
     bench = Bench()
 
-    ith, photon = global_ith(bench)
-    target, nominal = threshold(bench, "nominal_16", bench.nominal, ith, lib.CODE_MID,
-                                0.5 * PHOTON_E, NOMINAL_SPAN)
-    if abs(nominal["thr"] - photon["target_thr"]) > DRIFT_LIMIT:
-        raise MeasureError(f"THR at the solved ITH is {(nominal['thr'] - photon['target_thr']) * 1e3:.2f} mV "
-                           "away from half the photon")
-    gain = (nominal["thr"] - nominal["baseline"]) / target
-    if gain <= 0:
-        raise MeasureError("THR is not above the nominal baseline")
+    with Session(bench, "nominal", bench.nominal, TAIL_RUN) as nominal:
+        ith, photon = global_ith(nominal)
+    gain = photon["gain"]
 
-    # sample at mid-scale, from its own baseline and THR
-    quiet = {lib.CODE_MID: quiet_run(bench, "sample_16_quiet", bench.header, ith, lib.CODE_MID)}
-    predicted = (quiet[lib.CODE_MID]["thr"] - quiet[lib.CODE_MID]["baseline"]) / gain
-    measured = {}
-    measured[lib.CODE_MID], sample = threshold(bench, "sample_16", bench.header, ith, lib.CODE_MID,
-                                               predicted, SAMPLE_SPAN)
-    untrimmed = measured[lib.CODE_MID]
+    with Session(bench, "sample", bench.header, photon["spacing"]) as sample:
+        # mid-scale, predicted from the sample's own operating point
+        quiet = {lib.CODE_MID: sample.operating_point(ith, lib.CODE_MID)}
+        predicted = lib.predicted_threshold(quiet[lib.CODE_MID]["thr"], quiet[lib.CODE_MID]["baseline"], gain)
+        measured = {}
+        measured[lib.CODE_MID], state = threshold(sample, "code_16", ith, lib.CODE_MID, predicted, SAMPLE_SPAN)
+        untrimmed = measured[lib.CODE_MID]
 
-    # DAC step toward the target
-    other = lib.second_code(target, untrimmed)
-    quiet[other] = quiet_run(bench, f"sample_{other}_quiet", bench.header, ith, other)
-    predicted = untrimmed + (quiet[other]["thr"] - quiet[lib.CODE_MID]["thr"]) / gain
-    measured[other], _ = threshold(bench, f"sample_{other}", bench.header, ith, other, predicted, CODE_SPAN)
-    step = lib.dac_step(untrimmed, measured[other], other)
+        # DAC step toward the target
+        other = lib.second_code(TARGET_E, untrimmed)
+        quiet[other] = sample.operating_point(ith, other)
+        predicted = untrimmed + (quiet[other]["thr"] - quiet[lib.CODE_MID]["thr"]) / gain
+        measured[other], _ = confirm(sample, f"code_{other}", ith, other, predicted)
+        step = lib.dac_step(untrimmed, measured[other], other)
 
-    code = lib.nearest_code(target, untrimmed, step)
-    if code not in measured:
-        predicted = untrimmed + (code - lib.CODE_MID) * step
-        measured[code], _ = threshold(bench, f"sample_{code}", bench.header, ith, code, predicted, CODE_SPAN)
+        code = lib.nearest_code(TARGET_E, untrimmed, step)
+        if code not in measured:
+            predicted = untrimmed + (code - lib.CODE_MID) * step
+            measured[code], _ = confirm(sample, f"code_{code}", ith, code, predicted)
 
     figures = {
         "thr_untrimmed_e":   untrimmed,
@@ -342,14 +465,17 @@ def main():
         "code":              code,
         "step_e":            step,
         "ith_na":            ith * 1e9,
-        "target_e":          target,
+        "target_e":          TARGET_E,
         "q_inj_e":           photon["charge"],
-        "det_leak_pa":       sample["leak"] * 1e12,
+        "det_leak_pa":       state["leak"] * 1e12,
         "spacing_us":        photon["spacing"] * 1e6,
     }
     print(lib.format_figures(figures))
-    print(f"trim: {bench.runs} runs, {bench.retries} repeated with the finer step, {bench.seconds:.0f} s in ngspice, "
-          f"{time.monotonic() - started:.0f} s in all", file=sys.stderr)
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"trim: {bench.sessions} ngspice processes, {bench.transients} transients, {bench.retries} repeated "
+          f"with the finer step, {usage.ru_utime + usage.ru_stime:.1f} core-s in ngspice, "
+          f"{time.monotonic() - started:.0f} s in all, baseline drift {state['drift'] * 1e3:.3f} mV "
+          f"in one mid-scale transient", file=sys.stderr)
 
 
 if __name__ == "__main__":

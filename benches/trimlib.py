@@ -64,6 +64,26 @@ def log_value(text, name):
     return value
 
 
+def log_repeated(text, name):
+    # a value that ngspice may print more than once, always the same
+    pattern = re.compile(r"^\s*" + re.escape(name) + r"\s*=\s*(\S+)", re.IGNORECASE | re.MULTILINE)
+    found = pattern.findall(text)
+    if not found:
+        raise MeasureError(f"ngspice log holds no {name}")
+    values = set()
+    for field in found:
+        try:
+            value = float(field)
+        except ValueError:
+            raise MeasureError(f"ngspice log gives {name} as {field!r}") from None
+        if not math.isfinite(value):
+            raise MeasureError(f"ngspice log gives {name} as {field!r}")
+        values.add(value)
+    if len(values) > 1:
+        raise MeasureError(f"ngspice log gives {name} as {len(values)} different values")
+    return values.pop()
+
+
 def check_log(text):
     match = LOG_FAILURES.search(text)
     if match:
@@ -148,29 +168,41 @@ def carried_charge(time, source, node, capacitance, before, after):
 #  Staircase
 # ==============================================================================
 
-def staircase(charges, first, spacing, rise):
+def staircase(charges, first, spacing):
     if not charges:
         raise MeasureError("staircase without pulses")
     if any(charge <= 0 for charge in charges):
         raise MeasureError("staircase charges must be positive")
-    times = [first + index * spacing for index in range(len(charges))]
-    points = [(0.0, 0.0)]
-    level = 0.0
-    for when, charge in zip(times, charges):
-        points.append((when, level))
-        level += charge
-        points.append((when + rise, level))
-    return times, points
+    return [first + index * spacing for index in range(len(charges))]
 
 
-def pwl_source(name, plus, minus, points):
-    # levels in electrons, scaled to volts by the deck's own cinj
-    entries = [f"{when * 1e6:.6f}u {{{level:.3f}*echarge/cinj}}" for when, level in points]
+def staircase_source(name, plus, minus, first, spacing, rise, count):
+    # cumulative levels q1 .. qN in electrons, set with alterparam and scaled by the deck's own cinj
+    if count < 1:
+        raise MeasureError("staircase source without pulses")
+    entries = ["0 0", f"{first * 1e6:.6f}u 0"]
+    for index in range(1, count + 1):
+        when = first + (index - 1) * spacing
+        if index > 1:
+            entries.append(f"{when * 1e6:.6f}u {{q{index - 1}*echarge/cinj}}")
+        entries.append(f"{(when + rise) * 1e6:.6f}u {{q{index}*echarge/cinj}}")
     lines = [f"{name} {plus} {minus} pwl("]
     for start in range(0, len(entries), 4):
         lines.append("+ " + "  ".join(entries[start:start + 4]))
     lines.append("+ )")
     return "\n".join(lines) + "\n"
+
+
+def staircase_levels(charges, count):
+    # cumulative level after each pulse, held after the last one
+    if not charges:
+        raise MeasureError("staircase without pulses")
+    if len(charges) > count:
+        raise MeasureError(f"staircase of {len(charges)} pulses, the source holds {count}")
+    if any(charge <= 0 for charge in charges):
+        raise MeasureError("staircase charges must be positive")
+    levels = list(np.cumsum(charges))
+    return [float(level) for level in levels + [levels[-1]] * (count - len(levels))]
 
 
 def coarse_step(half_width, fine):
@@ -241,6 +273,20 @@ def solve_ith(ith_low, thr_low, ith_high, thr_high, target):
     if ith <= 0:
         raise MeasureError(f"solved ITH {ith:.4g} A is not positive")
     return ith
+
+
+def probe_ratio(thr, target):
+    # second ITH point toward the target THR, far enough for a clean slope
+    return 1.25 if target >= thr else 0.8
+
+
+def predicted_threshold(thr, baseline, gain):
+    # electrons that lift the shaper from its baseline to THR
+    if gain <= 0:
+        raise MeasureError(f"shaper gain {gain:.4g} V/e is not positive")
+    if thr <= baseline:
+        raise MeasureError(f"THR {thr:.4f} V is not above the baseline {baseline:.4f} V")
+    return (thr - baseline) / gain
 
 
 def second_code(target, threshold):

@@ -1,7 +1,7 @@
 *******************************************************************************
-* bias.spice   mirrors, filtered CSA bias, input-level replicas
+* bias.spice   mirrors, filtered CSA bias, replicas and references
 *******************************************************************************
-.subckt bias IBIAS VBPF VBNF VCN VBL VBLD IBSH IBD VDD VSS
+.subckt bias IBIAS VBPF VBNF VCN VG3 VBL VBLG VREF IBSH IBD SU VDD VSS
 
 * reference mirrors
 XMNB  IBIAS IBIAS VSS   VSS  sg13_lv_nmos w=4u    l=4u   ng=2  $ 1 uA PTAT diode, two M4 fingers
@@ -10,35 +10,38 @@ XMNP  VBP   IBIAS VSS   VSS  sg13_lv_nmos w=4u    l=4u   ng=2  $ 1 uA into the P
 XMPB  VBP   VBP   SB    VDD  sg13_lv_pmos w=1.25u l=2u   ng=1  $ one M2 finger on 14 resistor units, so M2 is 14 times
 XMNQ  VBQ   IBIAS VSS   VSS  sg13_lv_nmos w=4u    l=4u   ng=2  $ 1 uA into the plain PMOS diode
 XMPQ  VBQ   VBQ   VDD   VDD  sg13_lv_pmos w=1.25u l=2u   ng=1  $ undegenerated, for the feeds below
-XRB1  VDD   NB1   VSS        rhigh w=1u l=10.3u
-XRB2  NB1   NB2   VSS        rhigh w=1u l=10.3u
-XRB3  NB2   NB3   VSS        rhigh w=1u l=10.3u
-XRB4  NB3   NB4   VSS        rhigh w=1u l=10.3u
-XRB5  NB4   NB5   VSS        rhigh w=1u l=10.3u
-XRB6  NB5   NB6   VSS        rhigh w=1u l=10.3u
-XRB7  NB6   NB7   VSS        rhigh w=1u l=10.3u
-XRB8  NB7   NB8   VSS        rhigh w=1u l=10.3u
-XRB9  NB8   NB9   VSS        rhigh w=1u l=10.3u
-XRB10 NB9   NB10  VSS        rhigh w=1u l=10.3u
-XRB11 NB10  NB11  VSS        rhigh w=1u l=10.3u
-XRB12 NB11  NB12  VSS        rhigh w=1u l=10.3u
-XRB13 NB12  NB13  VSS        rhigh w=1u l=10.3u
-XRB14 NB13  SB    VSS        rhigh w=1u l=10.3u
+XRB1  VDD   NB1   VSS        rhigh w=1u l=7.35u
+XRB2  NB1   NB2   VSS        rhigh w=1u l=7.35u
+XRB3  NB2   NB3   VSS        rhigh w=1u l=7.35u
+XRB4  NB3   NB4   VSS        rhigh w=1u l=7.35u
+XRB5  NB4   NB5   VSS        rhigh w=1u l=7.35u
+XRB6  NB5   NB6   VSS        rhigh w=1u l=7.35u
+XRB7  NB6   NB7   VSS        rhigh w=1u l=7.35u
+XRB8  NB7   NB8   VSS        rhigh w=1u l=7.35u
+XRB9  NB8   NB9   VSS        rhigh w=1u l=7.35u
+XRB10 NB9   NB10  VSS        rhigh w=1u l=7.35u
+XRB11 NB10  NB11  VSS        rhigh w=1u l=7.35u
+XRB12 NB11  NB12  VSS        rhigh w=1u l=7.35u
+XRB13 NB12  NB13  VSS        rhigh w=1u l=7.35u
+XRB14 NB13  SB    VSS        rhigh w=1u l=7.35u
 
 * CSA bias filters
 * M2 and M4 copy the reference 14 and 2 times over and would carry its noise
-* that much larger, so their gate lines are filtered near 5 kHz. The MOS
-* capacitors leak about 1.4 pA/um2 through the oxide, which keeps the series
-* resistors at a few MOhm.
+* that much larger, so their gate lines are filtered near 5 kHz. The VBPF
+* capacitors are thick-oxide PMOS, because thin oxide leaks 3 to 10 nA a
+* device at 0.7 V, which dropped tens of mV across the filter and moved VBPF for
+* hundreds of microseconds after the start-up bypass opened.
 XRFP1  VBP   VDD   FP1   VSS  sg13_lv_nmos w=0.15u l=20u  ng=1  $ five in series, 3 to 10 MOhm
 XRFP2  FP1   VDD   FP2   VSS  sg13_lv_nmos w=0.15u l=20u  ng=1
 XRFP3  FP2   VDD   FP3   VSS  sg13_lv_nmos w=0.15u l=20u  ng=1
 XRFP4  FP3   VDD   FP4   VSS  sg13_lv_nmos w=0.15u l=20u  ng=1
 XRFP5  FP4   VDD   VBPF  VSS  sg13_lv_nmos w=0.15u l=20u  ng=1
-XCFP1  VDD   VBPF  VDD   VDD  sg13_lv_pmos w=31u   l=10u  ng=1  $ 8 pF of gate oxide in all, inverted
-XCFP2  VDD   VBPF  VDD   VDD  sg13_lv_pmos w=31u   l=10u  ng=1
-XCFP3  VDD   VBPF  VDD   VDD  sg13_lv_pmos w=31u   l=10u  ng=1
-XCFP4  VDD   VBPF  VDD   VDD  sg13_lv_pmos w=31u   l=10u  ng=1
+XCFP1  VDD   VBPF  VDD   VDD  sg13_hv_pmos w=31u   l=10u  ng=1  $ 6 pF of gate oxide in all, inverted, no leakage
+XCFP2  VDD   VBPF  VDD   VDD  sg13_hv_pmos w=31u   l=10u  ng=1
+XCFP3  VDD   VBPF  VDD   VDD  sg13_hv_pmos w=31u   l=10u  ng=1
+XCFP4  VDD   VBPF  VDD   VDD  sg13_hv_pmos w=31u   l=10u  ng=1
+XCFP5  VDD   VBPF  VDD   VDD  sg13_hv_pmos w=31u   l=10u  ng=1
+XCFP6  VDD   VBPF  VDD   VDD  sg13_hv_pmos w=31u   l=10u  ng=1
 XRFN1  IBIAS VDD   FN1   VSS  sg13_lv_nmos w=0.15u l=20u  ng=1  $ five in series, 2 to 4 MOhm
 XRFN2  FN1   VDD   FN2   VSS  sg13_lv_nmos w=0.15u l=20u  ng=1
 XRFN3  FN2   VDD   FN3   VSS  sg13_lv_nmos w=0.15u l=20u  ng=1
@@ -46,28 +49,55 @@ XRFN4  FN3   VDD   FN4   VSS  sg13_lv_nmos w=0.15u l=20u  ng=1
 XRFN5  FN4   VDD   VBNF  VSS  sg13_lv_nmos w=0.15u l=20u  ng=1
 XCFN  VBNF  VSS   cap_cmim w=58u  l=58u                         $ 5 pF, no oxide leakage on the NMOS line
 
+* filter bypass at start-up
+* The filters settle over some 150 us, longer than the CSA start-up switch is
+* closed, so both are shorted while SU is high. VBP sits near 0.3 V at ss_hot,
+* so an NMOS switch passes it where a PMOS would be off.
+XSBP  VBP   SU    VBPF  VSS  sg13_lv_nmos w=1u    l=0.5u ng=1   $ on while SU is high
+XSBN  IBIAS SU    VBNF  VSS  sg13_lv_nmos w=1u    l=0.5u ng=1 
+
 * sink cascode voltage
 XMPC  VCN   VBQ   VDD   VDD  sg13_lv_pmos w=1.25u l=2u   ng=1  $ about 1 uA feed
 XMNC  VCN   VCN   VSS   VSS  sg13_lv_nmos w=1u    l=8u   ng=1  $ weak W/L lifts VCN so M4 keeps 0.12 V
+
+* fold cascode gate
+* A half-density replica of the level-shift follower, so X follows the
+* shifted CSA output and M2 keeps its VDS at ss_cold.
+XMPG  VG3   VBQ   VDD   VDD  sg13_lv_pmos w=0.6u  l=8u   ng=1  $ 120 nA feed
+XMNG  VG3   VG3   VSS   VSS  sg13_lv_nmos w=5u    l=1u   ng=2  $ the follower's device at half its density
+XCG3  VG3   VSS   cap_cmim w=13u  l=13u                         $ 0.25 pF
 
 * block currents
 XMSH  IBSH  IBIAS VSS   VSS  sg13_lv_nmos w=1u    l=4u   ng=1  $ 250 nA PTAT sunk from the shaper
 XMDI  IBD   IBIAS VSS   VSS  sg13_lv_nmos w=0.8u  l=4u   ng=1  $ 200 nA PTAT sunk from the discriminator
 
-* VBL replica of the CSA input branch, half scale
-XM1R  XR    VBL   VSS   VSS  sg13_lv_nmos w=10u   l=2u   ng=4  $ half of M1, 20 um2 for the offset against M1
-XRR1  VDD   NR1   VSS        rhigh w=1u l=10.3u                $ two units for half the current
-XRR2  NR1   S2R   VSS        rhigh w=1u l=10.3u
-XM2R  XR    VBPF  S2R   VDD  sg13_lv_pmos w=8.75u l=2u   ng=7  $ 7 uA, half of M2
-XM3R  VBL   VSS   XR    VDD  sg13_lv_pmos w=2u    l=1u   ng=2  $ half of M3, so XR sits at the CSA's X
-XM5R  VBL   VCN   S4R   VSS  sg13_lv_nmos w=4u    l=1u   ng=2  $ half of M5
-XM4R  S4R   VBNF  VSS   VSS  sg13_lv_nmos w=4u    l=4u   ng=2  $ 1 uA, half of M4
+* VBL replica of the CSA input branch, one seventh of the current
+* The sink is a single device on VBNF, because VBL sits at M1's VGS and has no
+* room for a cascode at ff_hot. It carries a seventh of the fold current, so its
+* VDS error moves M1R's current by about 1 %.
+XM1R  XR    VBLG  VSS   VSS  sg13_lv_nmos w=2.86u l=2u   ng=1  $ M1's density at 1.71 uA
+XRR1  VDD   NR1   VSS        rhigh w=1u l=7.35u                $ seven units for two M2 fingers
+XRR2  NR1   NR2   VSS        rhigh w=1u l=7.35u
+XRR3  NR2   NR3   VSS        rhigh w=1u l=7.35u
+XRR4  NR3   NR4   VSS        rhigh w=1u l=7.35u
+XRR5  NR4   NR5   VSS        rhigh w=1u l=7.35u
+XRR6  NR5   NR6   VSS        rhigh w=1u l=7.35u
+XRR7  NR6   S2R   VSS        rhigh w=1u l=7.35u
+XM2R  XR    VBPF  S2R   VDD  sg13_lv_pmos w=2.5u  l=2u   ng=2  $ 2 uA, two M2 fingers
+XM3R  VBL   VG3   XR    VDD  sg13_lv_pmos w=2.3u  l=1u   ng=2  $ a seventh of M3, so XR sits at the CSA's X
+XM4R  VBL   VBNF  VSS   VSS  sg13_lv_nmos w=1.15u l=4u   ng=1  $ 0.29 uA, a seventh of M4
 XCBL  VBL   VSS   cap_cmim w=18u  l=18u                         $ 0.5 pF dominant pole of the replica loop
 
-* VBLD diode for the discriminator
-XMPD  VBLD  VBQ   VDD   VDD  sg13_lv_pmos w=2.5u  l=2u   ng=2  $ about 2 uA feed
-XMND  VBLD  VBLD  VSS   VSS  sg13_lv_nmos w=3.3u  l=2u   ng=1  $ M1 density at 2 uA, also sinks ITH and trim
-XCBD  VBLD  VSS   cap_cmim w=18u  l=18u                         $ holds VBLD while trim currents switch
+* threshold reference
+* PTAT current in rppd gives a VREF that moves less over the corners than a
+* diode. ITH and every trim unit, on or off, also return here, so VREF moves
+* with ITH but not with the code.
+XMPR  VREF  VBQ   VDD   VDD  sg13_lv_pmos w=1.25u l=2u   ng=1  $ 1 uA PTAT
+XRF1  VREF  NF1   VSS        rppd  w=0.5u l=120u               $ four units, 250 kOhm, 0.33 V at tt
+XRF2  NF1   NF2   VSS        rppd  w=0.5u l=120u
+XRF3  NF2   NF3   VSS        rppd  w=0.5u l=120u
+XRF4  NF3   VSS   VSS        rppd  w=0.5u l=120u
+XCRF  VREF  VSS   cap_cmim w=26u  l=26u                         $ 1 pF, filters the resistor noise at THR
 
 * wire loads
 XWBP  VBPF  VSS   cparasitic c=10f

@@ -1,7 +1,7 @@
 *******************************************************************************
 * shaper.spice   Gm-C integrator shaper with multi-tanh triplets
 *******************************************************************************
-.subckt shaper VCSA VBL VSH VFB IBSH VDD VSS
+.subckt shaper VCSA VBL VSH VFB VS IBSH VDD VSS
 
 * bias reference and cascode bias
 XMREF IBSH  IBSH  VDD   VDD  sg13_lv_pmos w=25u   l=20u  ng=25 $ 250 nA PTAT, 10 nA a finger sets every tail unit
@@ -26,13 +26,13 @@ XMTD  SFA   IBSH  VDD   VDD  sg13_lv_pmos w=8u    l=20u  ng=8  $ 80 nA, tails 86
 XMTE  SFB   IBSH  VDD   VDD  sg13_lv_pmos w=8u    l=20u  ng=8
 XMTF  SFC   IBSH  VDD   VDD  sg13_lv_pmos w=5u    l=20u  ng=5
 
-* feedback triplet on VFB - VBL, VFB tied to VSH one level up
+* feedback triplet on VFB - VS, VFB tied to VSH one level up, VS from the servo
 XMFA1 VSH   VFB   SFA   VDD  sg13_lv_pmos w=8.8u  l=2u   ng=11 $ about a quarter of the input width keeps the density
-XMFA2 N2    VBL   SFA   VDD  sg13_lv_pmos w=0.8u  l=2u   ng=1
+XMFA2 N2    VS    SFA   VDD  sg13_lv_pmos w=0.8u  l=2u   ng=1
 XMFB1 VSH   VFB   SFB   VDD  sg13_lv_pmos w=0.8u  l=2u   ng=1
-XMFB2 N2    VBL   SFB   VDD  sg13_lv_pmos w=8.8u  l=2u   ng=11
+XMFB2 N2    VS    SFB   VDD  sg13_lv_pmos w=8.8u  l=2u   ng=11
 XMFC1 VSH   VFB   SFC   VDD  sg13_lv_pmos w=3.2u  l=2u   ng=4
-XMFC2 N2    VBL   SFC   VDD  sg13_lv_pmos w=3.2u  l=2u   ng=4
+XMFC2 N2    VS    SFC   VDD  sg13_lv_pmos w=3.2u  l=2u   ng=4
 
 * cascoded NMOS mirror
 XMS2  Z2    N2    VSS   VSS  sg13_lv_nmos w=16u   l=20u  ng=4  $ 520 nA in weak inversion, 320 um2 for the mirror offset
@@ -41,7 +41,7 @@ XMS1  Z1    N2    VSS   VSS  sg13_lv_nmos w=16u   l=20u  ng=4
 XMC1  VSH   VCN   Z1    VSS  sg13_lv_nmos w=32u   l=2u   ng=8  $ keeps Z1 at Z2, VSH must stay above about 0.2 V
 
 * integrating capacitor
-XC2   VSH   VSS   cap_cmim w=18.5u l=18.5u                       $ 0.53 pF, tau2 = C / gm_fb near 0.6 us
+XC2   VSH   VSS   cap_cmim w=18.2u l=18.2u                       $ 0.51 pF, tau2 = C / gm_fb near 0.6 us, centres the peaking
 
 * wire loads
 XWSH  VSH   VSS   cparasitic c=5f

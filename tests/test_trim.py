@@ -4,6 +4,7 @@
 
 import math
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -39,7 +40,6 @@ def pulse_train(times, fired, stop, width=2e-6, baseline=0.45, thr=0.48, doubled
     wave = {"time": time_axis, "v(out)": out}
     wave["v(xdut.vsh)"] = np.full_like(time_axis, baseline)
     wave["v(xdut.thr)"] = np.full_like(time_axis, thr)
-    wave["v(xdut.vbld)"] = np.full_like(time_axis, 0.40)
     wave["v(inj)"] = np.zeros_like(time_axis)
     wave["v(in)"] = np.full_like(time_axis, 0.28)
     wave["i(vbias)"] = np.full_like(time_axis, -60e-12)
@@ -120,6 +120,22 @@ def test_singular_matrix_before_gmin_stepping_passes():
 def test_log_value_reads_both_figures():
     assert lib.log_value(CLEAN_LOG, "cinj_deck") == pytest.approx(1.00061e-14)
     assert lib.log_value(CLEAN_LOG, trim.CINJ_DEVICE) == pytest.approx(9.961077e-15)
+
+
+def test_log_repeated_takes_one_value_printed_again():
+    assert lib.log_repeated(CLEAN_LOG + CLEAN_LOG, "cinj_deck") == pytest.approx(1.00061e-14)
+    assert lib.log_repeated(CLEAN_LOG, "cinj_deck") == pytest.approx(1.00061e-14)
+
+
+def test_log_repeated_missing_garbled_or_changing_fails():
+    with pytest.raises(MeasureError):
+        lib.log_repeated(CLEAN_LOG.replace("cinj_deck", "other"), "cinj_deck")
+    with pytest.raises(MeasureError):
+        lib.log_repeated("cinj_deck = 1e-14\ncinj_deck = failed\n", "cinj_deck")
+    with pytest.raises(MeasureError):
+        lib.log_repeated("cinj_deck = 1e-14\ncinj_deck = 2e-14\n", "cinj_deck")
+    with pytest.raises(MeasureError):
+        lib.log_repeated("cinj_deck = 2e-14\ncinj_deck = 1e-14\n", "cinj_deck")
 
 
 def test_log_value_missing_or_garbled_fails():
@@ -217,27 +233,40 @@ def test_mean_over_and_window_bounds():
 #  Staircase
 # ==============================================================================
 
-def test_staircase_steps_by_each_charge():
-    times, points = lib.staircase([100.0, 300.0, 200.0], 400e-6, 17e-6, 10e-9)
+def test_staircase_times_follow_the_spacing():
+    times = lib.staircase([100.0, 300.0, 200.0], 400e-6, 17e-6)
     assert times == pytest.approx([400e-6, 417e-6, 434e-6])
-    levels = [level for _, level in points]
-    assert levels == pytest.approx([0.0, 0.0, 100.0, 100.0, 400.0, 400.0, 600.0])
-    instants = [when for when, _ in points]
-    assert all(later > earlier for earlier, later in zip(instants, instants[1:]))
 
 
 def test_staircase_rejects_nothing_or_negative_charge():
     with pytest.raises(MeasureError):
-        lib.staircase([], 400e-6, 17e-6, 10e-9)
+        lib.staircase([], 400e-6, 17e-6)
     with pytest.raises(MeasureError):
-        lib.staircase([100.0, -5.0], 400e-6, 17e-6, 10e-9)
+        lib.staircase([100.0, -5.0], 400e-6, 17e-6)
 
 
-def test_pwl_source_scales_with_the_deck_cinj():
-    text = lib.pwl_source("VINJ", "injs", "0", [(0.0, 0.0), (400e-6, 0.0), (400.01e-6, 1117.5)])
+def test_staircase_levels_add_up_and_hold():
+    assert lib.staircase_levels([100.0, 300.0, 200.0], 5) == pytest.approx([100.0, 400.0, 600.0, 600.0, 600.0])
+    assert lib.staircase_levels([300.0, 100.0], 2) == pytest.approx([300.0, 400.0])
+    with pytest.raises(MeasureError):
+        lib.staircase_levels([100.0, 300.0, 200.0], 2)
+    with pytest.raises(MeasureError):
+        lib.staircase_levels([100.0, 0.0], 4)
+    with pytest.raises(MeasureError):
+        lib.staircase_levels([], 4)
+
+
+def test_staircase_source_steps_at_each_pulse():
+    text = lib.staircase_source("VINJ", "injs", "0", 30e-6, 17e-6, 10e-9, 3)
     assert text.startswith("VINJ injs 0 pwl(")
-    assert "400.010000u {1117.500*echarge/cinj}" in text
     assert text.rstrip().endswith(")")
+    entries = re.findall(r"([0-9.]+)u (0|\{(q\d)\*echarge/cinj\})", text)
+    instants = [float(when) for when, _, _ in entries]
+    assert "pwl(\n+ 0 0  30.000000u 0  " in text
+    assert instants == pytest.approx([30.0, 30.01, 47.0, 47.01, 64.0, 64.01])
+    assert [name for _, _, name in entries] == ["", "q1", "q1", "q2", "q2", "q3"]
+    with pytest.raises(MeasureError):
+        lib.staircase_source("VINJ", "injs", "0", 30e-6, 17e-6, 10e-9, 0)
 
 
 def test_coarse_step_balances_both_passes():
@@ -365,6 +394,21 @@ def test_solve_ith_rejects_flat_falling_or_negative_lines():
         lib.solve_ith(200e-9, 0.45, 200e-9, 0.46, 0.47)
 
 
+def test_probe_ratio_points_toward_the_target():
+    assert lib.probe_ratio(0.50, 0.47) == 0.8
+    assert lib.probe_ratio(0.45, 0.47) == 1.25
+
+
+def test_predicted_threshold_from_thr_and_baseline():
+    assert lib.predicted_threshold(0.4836, 0.45, 30e-6) == pytest.approx(1120.0)
+    with pytest.raises(MeasureError):
+        lib.predicted_threshold(0.45, 0.4836, 30e-6)
+    with pytest.raises(MeasureError):
+        lib.predicted_threshold(0.4836, 0.45, 0.0)
+    with pytest.raises(MeasureError):
+        lib.predicted_threshold(0.4836, 0.45, -30e-6)
+
+
 def test_second_code_looks_toward_the_target():
     assert lib.second_code(1200.0, 1000.0) == 24
     assert lib.second_code(1000.0, 1200.0) == 8
@@ -410,13 +454,27 @@ def test_format_figures_refuses_a_missing_value():
 #  Command
 # ==============================================================================
 
+# Both fakes answer the bench through the pipe as ngspice -p does, line by line up to each echo.
 FAKE_NGSPICE = """#!/usr/bin/env python3
 import shutil, sys
 from pathlib import Path
-log = Path(sys.argv[sys.argv.index("-o") + 1])
-deck = Path(sys.argv[-1])
-log.write_text(Path("fake.log").read_text())
-shutil.copy("fake.txt", deck.stem + ".txt")
+log = Path("fake.log").read_text()
+for line in sys.stdin:
+    words = line.split()
+    if not words:
+        continue
+    if words[0] == "echo":
+        print(" ".join(words[1:]), flush=True)
+    elif words[0] in ("tran", "resume"):
+        print(log, flush=True)
+    elif words[0] == "wrdata":
+        shutil.copy("fake.txt", words[1])
+    elif words[0] == "print" and words[1].startswith("@"):
+        print("".join(row for row in log.splitlines(True) if row.startswith("@")), flush=True)
+    elif words[0] == "print":
+        print(f"{words[1]} = 0", flush=True)
+    elif words[0] == "quit":
+        break
 """
 
 
@@ -449,38 +507,56 @@ def test_bench_reads_a_clean_run(fake_bench):
     (fake_bench / "fake.log").write_text(CLEAN_LOG)
     bench = trim.Bench()
     assert "mos_tt\n" in bench.nominal.read_text()
-    data = bench.simulate("photon", bench.header, 200e-9, 16, [(0.0, 0.0)], trim.LEAD + SPACING)
+    with trim.Session(bench, "photon", bench.header, SPACING) as session:
+        data, times = session.transient("photon", 200e-9, 16, [1000.0], trim.STAIR_STEPS)
     assert data["cinj_scale"] == pytest.approx(9.961077e-15 / 1.00061e-14)
+    assert times == pytest.approx([trim.LEAD])
     spiceinit = (fake_bench / ".spiceinit").read_text()
     assert spiceinit.count("osdi ") == 2
     assert f"set sourcepath = ( {Path.cwd()} )" in spiceinit
-    deck = next(fake_bench.glob("trim_01_photon.sp")).read_text()
-    assert ".param ith = 2.000000e-07" in deck and ".param trim = 16" in deck
+    deck = (fake_bench / "trim_01_photon.sp").read_text()
+    assert ".param ith = " in deck and ".param trim = 16" in deck and ".param q40 = 0" in deck
     assert f".include {fake_bench / 'header.spice'}" in deck
+    assert ".save " + " ".join(trim.VECTORS) in deck and "vbld" not in deck
+    assert "cinj_deck" in (fake_bench / "trim_01_photon.log").read_text()
+    assert (fake_bench / "trim_01_photon_photon.txt").is_file()
 
 
 def test_bench_fails_on_a_log_without_cinj(fake_bench):
     (fake_bench / "fake.log").write_text(CLEAN_LOG.replace("@c.xcinj.c1[capacitance]", "@c.other"))
     bench = trim.Bench()
     with pytest.raises(MeasureError):
-        bench.simulate("photon", bench.header, 200e-9, 16, [(0.0, 0.0)], trim.LEAD + SPACING)
+        with trim.Session(bench, "photon", bench.header, SPACING) as session:
+            session.transient("photon", 200e-9, 16, [1000.0], trim.STAIR_STEPS)
 
 
 def test_bench_fails_when_the_mismatch_draw_changes(fake_bench):
     (fake_bench / "fake.log").write_text(CLEAN_LOG)
     bench = trim.Bench()
-    bench.simulate("photon", bench.header, 200e-9, 16, [(0.0, 0.0)], trim.LEAD + SPACING)
+    with trim.Session(bench, "first", bench.header, SPACING) as session:
+        session.transient("photon", 200e-9, 16, [1000.0], trim.STAIR_STEPS)
     (fake_bench / "fake.log").write_text(CLEAN_LOG.replace("9.961077e-15", "9.971077e-15"))
-    bench.simulate("photon", bench.nominal, 200e-9, 16, [(0.0, 0.0)], trim.LEAD + SPACING)
+    with trim.Session(bench, "nominal", bench.nominal, SPACING) as session:
+        session.transient("photon", 200e-9, 16, [1000.0], trim.STAIR_STEPS)
     with pytest.raises(MeasureError):
-        bench.simulate("photon", bench.header, 200e-9, 16, [(0.0, 0.0)], trim.LEAD + SPACING)
+        with trim.Session(bench, "again", bench.header, SPACING) as session:
+            session.transient("photon", 200e-9, 16, [1000.0], trim.STAIR_STEPS)
 
 
 def test_bench_fails_on_a_short_transient(fake_bench):
     (fake_bench / "fake.log").write_text(CLEAN_LOG)
     bench = trim.Bench()
     with pytest.raises(MeasureError):
-        bench.simulate("photon", bench.header, 200e-9, 16, [(0.0, 0.0)], 2 * trim.LEAD)
+        with trim.Session(bench, "photon", bench.header, SPACING) as session:
+            session.transient("photon", 200e-9, 16, [1000.0, 1000.0], trim.STAIR_STEPS)
+
+
+def test_bench_fails_when_ngspice_ends_early(fake_bench):
+    (fake_bench.parent / "bin" / "ngspice").write_text("#!/usr/bin/env python3\nprint('Error: cannot load')\n")
+    bench = trim.Bench()
+    with pytest.raises(MeasureError, match="ngspice"):
+        with trim.Session(bench, "photon", bench.header, SPACING):
+            pass
 
 
 def test_command_exits_non_zero_without_its_environment(tmp_path):
@@ -495,66 +571,123 @@ def test_command_exits_non_zero_without_its_environment(tmp_path):
 #  Whole command on a behavioural channel
 # ==============================================================================
 
-# Linear channel: 30 uV/e at the shaper, THR = VBLD + RTH ITH (1 + code/70), and a
+# Linear channel: 30 uV/e at the shaper, THR = VREF + RTH ITH (1 + code/70), and a
 # mismatch header adds a comparator offset of 200 e and shrinks Cinj by 0.4 %.
+# Parameters change on reset only, and a run pauses at its stop condition.
 FAKE_CHANNEL = r"""#!/usr/bin/env python3
 import re, sys
 from pathlib import Path
 import numpy as np
 
-GAIN, BASELINE, VBLD, RTH, UNITS, TAU, RISE = 30e-6, 0.45, 0.40, 150e3, 70, 1e-6, 10e-9
+GAIN, BASELINE, VREF, RTH, UNITS, TAU, RISE = 30e-6, 0.45, 0.40, 150e3, 70, 1e-6, 10e-9
 deck = Path(sys.argv[-1]).read_text()
-log = Path(sys.argv[sys.argv.index("-o") + 1])
 header = Path(re.search(r"^\.include (\S+)", deck, re.M).group(1)).read_text()
 sample = "_mismatch" in header
 scale = 0.996 if sample else 1.0
 offset = 200 * GAIN if sample else 0.0
-ith = float(re.search(r"^\.param ith = (\S+)", deck, re.M).group(1))
-code = int(re.search(r"^\.param trim = (\S+)", deck, re.M).group(1))
-stop = float(re.search(r"^tran \S+ (\S+)", deck, re.M).group(1))
-name = re.search(r"^wrdata (\S+)", deck, re.M).group(1)
-points = [(float(when) * 1e-6, float(level)) for when, level in
-          re.findall(r"([0-9.]+)u \{([0-9.]+)\*echarge/cinj\}", deck)]
-edges = [(points[index][0], (points[index + 1][1] - points[index][1]) * scale)
-         for index in range(len(points) - 1) if points[index + 1][1] > points[index][1]]
+params = {name: float(value) for name, value in re.findall(r"^\.param (\w+) = (\S+)", deck, re.M)}
+pending = {}
+source = re.findall(r"([0-9.]+)u (0|\{(q\d+)\*echarge/cinj\})", deck)
+wave, pause, now = None, None, None
 
-time = np.linspace(0.0, stop, int(stop / 50e-9) + 1)
-time = np.unique(np.round(np.concatenate(
-    [time, [when + part * RISE for when, _ in edges for part in (0.0, 0.5, 1.0)]]) * 1e12) / 1e12)
-thr = VBLD + RTH * ith * (1 + code / UNITS)
-vsh = np.full_like(time, BASELINE)
-out = np.zeros_like(time)
-inj = np.zeros_like(time)
-for when, charge in edges:
-    after = time > when
-    x = (time[after] - when) / TAU
-    vsh[after] += GAIN * charge * x * np.exp(1 - x)
-    if BASELINE + GAIN * charge > thr + offset:
-        out[(time > when + 0.5e-6) & (time < when + 2e-6)] = 1.2
-    inj[time >= when + RISE] += charge * 1.602176634e-19 / 1.0e-14
-columns = [time, out, vsh, np.full_like(time, thr), np.full_like(time, VBLD), inj, np.full_like(time, 0.28),
-           np.full_like(time, -60e-12)]
-rows = ["time v(out) v(xdut.vsh) v(xdut.thr) v(xdut.vbld) v(inj) v(in) i(vbias)"]
-rows += [" ".join(f"{value:.12e}" for value in row) for row in zip(*columns)]
-Path(name).write_text("\n".join(rows) + "\n")
-log.write_text(f"cinj_deck = 1.0e-14\n@c.xcinj.c1[capacitance] = {scale * 1e-14:.9e}\n")
+def channel(stop):
+    levels = [(float(when) * 1e-6, params[name] if name else 0.0) for when, _, name in source]
+    edges = [(levels[index][0], (levels[index + 1][1] - levels[index][1]) * scale)
+             for index in range(len(levels) - 1) if levels[index + 1][1] > levels[index][1]]
+    edges = [edge for edge in edges if edge[0] < stop]
+    time = np.linspace(0.0, stop, int(stop / 50e-9) + 1)
+    time = np.unique(np.round(np.concatenate(
+        [time, [when + part * RISE for when, _ in edges for part in (0.0, 0.5, 1.0)]]) * 1e12) / 1e12)
+    time = time[time <= stop]
+    thr = VREF + RTH * params["ith"] * (1 + params["trim"] / UNITS)
+    vsh = np.full_like(time, BASELINE)
+    out = np.zeros_like(time)
+    inj = np.zeros_like(time)
+    for when, charge in edges:
+        after = time > when
+        x = (time[after] - when) / TAU
+        vsh[after] += GAIN * charge * x * np.exp(1 - x)
+        if BASELINE + GAIN * charge > thr + offset:
+            out[(time > when + 0.5e-6) & (time < when + 2e-6)] = 1.2
+        inj[time >= when + RISE] += charge * 1.602176634e-19 / 1.0e-14
+    return {"time": time, "v(out)": out, "v(xdut.vsh)": vsh, "v(xdut.thr)": np.full_like(time, thr),
+            "v(inj)": inj, "v(in)": np.full_like(time, 0.28), "i(vbias)": np.full_like(time, -60e-12)}
+
+def upto():
+    return wave["time"] <= now
+
+for line in sys.stdin:
+    words = line.split()
+    if not words:
+        continue
+    if words[0] == "echo":
+        print(" ".join(words[1:]), flush=True)
+    elif words[0] == "alterparam":
+        pending[words[1]] = float(words[3])
+    elif words[0] == "reset":
+        params.update(pending)
+        pending.clear()
+        wave = None
+    elif words[0] == "delete":
+        pause = None
+    elif words[0] == "stop":
+        pause = float(words[4])
+    elif words[0] == "op":
+        print("Doing analysis at TEMP = 27.000000")
+    elif words[0] == "tran":
+        tmax, stop = float(words[4]), float(words[2])
+        if STALL:
+            print("doAnalyses: TRAN:  Timestep too small; time = 1e-05", flush=True)
+            continue
+        wave = channel(stop)
+        now = stop if pause is None else wave["time"][np.argmax(wave["time"] > pause)]
+        print("cinj_deck = 1.0e-14", flush=True)
+    elif words[0] == "resume":
+        now = wave["time"][-1] if pause is None else wave["time"][np.argmax(wave["time"] > pause)]
+    elif words[0] == "print" and wave is None and words[1] != "v(xdut.thr)":
+        print("Error: no such vector " + words[1], flush=True)
+    elif words[0] == "print" and words[1] == "maximum(v(out))":
+        print(f"maximum(v(out)) = {wave['v(out)'][upto()].max():.6e}", flush=True)
+    elif words[0] == "print" and words[1].startswith("@c"):
+        print(f"@c.xcinj.c1[capacitance] = {scale * 1e-14:.9e}", flush=True)
+    elif words[0] == "print":
+        thr = VREF + RTH * params["ith"] * (1 + params["trim"] / UNITS)
+        print(f"v(xdut.thr) = {thr:.9e}\nv(xdut.vsh) = {BASELINE:.9e}", flush=True)
+    elif words[0] == "wrdata":
+        names = words[2:]
+        rows = [" ".join(["time"] + names)]
+        rows += [" ".join(f"{value:.12e}" for value in row)
+                 for row in zip(*[wave[name][upto()] for name in ["time"] + names])]
+        Path(words[1]).write_text("\n".join(rows) + "\n")
+    elif words[0] == "quit":
+        break
 """
 
 
-def test_command_on_a_behavioural_channel(fake_bench, capsys):
-    (fake_bench.parent / "bin" / "ngspice").write_text(FAKE_CHANNEL)
+def behavioural_channel(stall="False"):
+    return FAKE_CHANNEL.replace("if STALL:", f"if {stall}:")
+
+
+def run_command(fake_bench, capsys, channel):
+    (fake_bench.parent / "bin" / "ngspice").write_text(channel)
     trim.main()
+    captured = capsys.readouterr()
     figures = {}
-    for line in capsys.readouterr().out.splitlines():
+    for line in captured.out.splitlines():
         name, value = line.split(" = ")
         figures[name] = float(value)
+    return figures, captured.err
+
+
+def test_command_on_a_behavioural_channel(fake_bench, capsys):
+    figures, _ = run_command(fake_bench, capsys, behavioural_channel())
 
     gain, units, resistance = 30e-6, 70, 150e3
     ith = 0.5 * 2235 * gain + 0.05
     ith /= resistance * (1 + 16 / units)
     step = resistance * ith / units / gain
     assert figures["ith_na"] == pytest.approx(ith * 1e9, rel=1e-3)
-    assert figures["target_e"] == pytest.approx(1117.5, abs=trim.FINE_E)
+    assert figures["target_e"] == pytest.approx(1117.5, abs=1e-3)
     assert figures["step_e"] == pytest.approx(step, rel=0.02)
     untrimmed = figures["target_e"] + 200
     assert figures["thr_untrimmed_e"] == pytest.approx(untrimmed, abs=trim.FINE_E)
@@ -567,39 +700,58 @@ def test_command_on_a_behavioural_channel(fake_bench, capsys):
 
 
 def test_command_refines_ith_on_a_bent_thr(fake_bench, capsys):
-    bent = FAKE_CHANNEL.replace("thr = VBLD + RTH * ith * (1 + code / UNITS)",
-                                "thr = VBLD + RTH * ith * (1 + code / UNITS) - 2.0 * (RTH * ith) ** 2")
-    (fake_bench.parent / "bin" / "ngspice").write_text(bent)
-    trim.main()
-    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    bent = behavioural_channel().replace(
+        "thr = VREF + RTH * params[\"ith\"] * (1 + params[\"trim\"] / UNITS)",
+        "thr = VREF + RTH * params[\"ith\"] * (1 + params[\"trim\"] / UNITS) - 2.0 * (RTH * params[\"ith\"]) ** 2")
+    assert bent.count("2.0 * (RTH") == 2
+    figures, _ = run_command(fake_bench, capsys, bent)
 
     gain, units, resistance = 30e-6, 70, 150e3
     above = 0.5 * 2235 * gain + 0.05
     slope = 1 + 16 / units
     swing = (slope - (slope ** 2 - 8.0 * above) ** 0.5) / 4.0
-    assert float(figures["ith_na"]) == pytest.approx(swing / resistance * 1e9, rel=2e-3)
+    assert figures["ith_na"] == pytest.approx(swing / resistance * 1e9, rel=2e-3)
 
 
-def stalling_channel(condition):
-    # the behavioural channel, stalling on its time step wherever condition holds
-    stalling = FAKE_CHANNEL.replace(
-        'name = re.search(r"^wrdata (\\S+)", deck, re.M).group(1)',
-        'name = re.search(r"^wrdata (\\S+)", deck, re.M).group(1)\n'
-        f'if {condition}:\n'
-        '    log.write_text("doAnalyses: TRAN:  Timestep too small; time = 1e-05\\n")\n'
-        '    sys.exit(1)')
-    assert stalling != FAKE_CHANNEL
-    return stalling
+def test_staircase_pauses_one_pulse_after_the_first_firing(fake_bench):
+    (fake_bench.parent / "bin" / "ngspice").write_text(behavioural_channel())
+    bench = trim.Bench()
+    charges = [600.0 + 100.0 * index for index in range(12)]
+    ith = (0.5 * 2235 * 30e-6 + 0.05) / (150e3 * (1 + 16 / 70))
+    with trim.Session(bench, "nominal", bench.nominal, SPACING) as session:
+        counts, delivered, _ = trim.run_staircase(session, "fine", ith, 16, charges, 1)
+        assert counts == [0, 0, 0, 0, 0, 0, 1, 1]
+        assert delivered == pytest.approx(charges[:8])
+        counts, _, _ = trim.run_staircase(session, "coarse", ith, 16, charges, 0)
+        assert counts == [0, 0, 0, 0, 0, 0, 1]
+        counts, _, _ = trim.run_staircase(session, "quiet", ith, 16, charges[:4], 1)
+        assert counts == [0, 0, 0, 0]
+        _, times = session.transient("photon", ith, 16, charges[:3], trim.STAIR_STEPS)
+        assert len(times) == 3
+
+
+def test_staircase_margin_pulse_crosses_into_the_next_transient(fake_bench):
+    (fake_bench.parent / "bin" / "ngspice").write_text(behavioural_channel())
+    bench = trim.Bench()
+    charges = [900.0 + 100.0 * index for index in range(10)]
+    ith = (0.5 * 2235 * 30e-6 + 0.05) / (150e3 * (1 + 16 / 70))
+    with trim.Session(bench, "nominal", bench.nominal, SPACING) as session:
+        counts, delivered, _ = trim.run_staircase(session, "fine", ith, 16, charges, 1)
+        assert counts == [0, 0, 0, 1, 1]
+        assert delivered == pytest.approx(charges[:5])
+        counts, _, _ = trim.run_staircase(session, "late", ith, 16, [800.0, 900.0, 1000.0, 1100.0, 1500.0], 0)
+        assert counts == [0, 0, 0, 0, 1]
+    assert (fake_bench / "trim_01_nominal_fine_2.txt").is_file()
+    assert not (fake_bench / "trim_01_nominal_fine_3.txt").exists()
 
 
 def test_a_stalled_run_is_repeated_once_with_the_finer_step(fake_bench, capsys):
-    condition = 're.search(r"^tran 1\\.000e-07 ", deck, re.M) and "nominal_thr" in name'
-    (fake_bench.parent / "bin" / "ngspice").write_text(stalling_channel(condition))
-    trim.main()
-    assert "ith_na" in capsys.readouterr().out
+    figures, err = run_command(fake_bench, capsys, behavioural_channel("sample and tmax == 1e-6"))
+    assert "ith_na" in figures
+    assert " 0 repeated" not in err
 
 
 def test_a_run_that_stalls_at_every_step_fails(fake_bench):
-    (fake_bench.parent / "bin" / "ngspice").write_text(stalling_channel('"nominal_thr" in name'))
+    (fake_bench.parent / "bin" / "ngspice").write_text(behavioural_channel("sample"))
     with pytest.raises(MeasureError, match="Timestep too small"):
         trim.main()
