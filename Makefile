@@ -5,7 +5,7 @@
 PYTHON  ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all sim test pytest signoff tables clean
+.PHONY: all sim setup layout test pytest signoff tables clean
 
 all: test
 
@@ -13,9 +13,12 @@ all: test
 sim:
 	signoff sim signoff/channel.toml rate --corner tt
 
+# Python packages the scripts and tests import
+setup:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+
 # CSA core GDS from the kit's PCells, needed before sign-off
-.PHONY: layout
-layout:
+layout: setup
 	$(PYTHON) layout/csa_core.py
 
 # gm/ID tables from ngspice sweeps
@@ -23,9 +26,9 @@ tables:
 	$(PYTHON) sizing/gmid.py --out build/gmid
 
 # measurement code tests, then every sign-off configuration
-test: pytest signoff
+test: setup layout pytest signoff
 
-pytest:
+pytest: setup
 	$(PYTHON) -m pytest -q tests
 
 signoff:

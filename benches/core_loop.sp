@@ -31,7 +31,7 @@ XMNB    ibias   ibias   vss   vss   sg13_lv_nmos w=4u    l=4u   ng=2
 
 * VBP: one M2 finger on fourteen resistor units
 BIBP    vbp     vss     i = 'ibias*tratio*v(vdd)/vdd'
-XMPB    vbp     vbp     sb    vdd   sg13_lv_pmos w=1.25u l=2u   ng=1
+XMPB    vbp     vbp     sref  vdd   sg13_lv_pmos w=1.25u l=2u   ng=1
 XRB1    vdd     nb1     vss   rhigh w=1u l=7.35u
 XRB2    nb1     nb2     vss   rhigh w=1u l=7.35u
 XRB3    nb2     nb3     vss   rhigh w=1u l=7.35u
@@ -45,7 +45,7 @@ XRB10   nb9     nb10    vss   rhigh w=1u l=7.35u
 XRB11   nb10    nb11    vss   rhigh w=1u l=7.35u
 XRB12   nb11    nb12    vss   rhigh w=1u l=7.35u
 XRB13   nb12    nb13    vss   rhigh w=1u l=7.35u
-XRB14   nb13    sb      vss   rhigh w=1u l=7.35u
+XRB14   nb13    sref    vss   rhigh w=1u l=7.35u
 
 * VCN and VG3 diodes
 BICN    vdd     vcn     i = 'ibias*tratio*v(vdd)/vdd'
@@ -62,16 +62,12 @@ XCBL    vbl     vss     cap_cmim w=18u l=18u
 * ---------------------------------------------------------------------------
 * next stage
 * ---------------------------------------------------------------------------
-* The shaper loads VCSA with its input triplet. Its baseline servo is a
-* DC-only stand-in that holds VSH at VREF, so the triplet sits where the
-* channel keeps it.
-.param  vref = 0.33
+* The shaper loads VCSA with its input triplet, with its servo input VS held
+* by the bench where the channel's servo keeps it.
 VSHIN   vcsa    vcsash  0
 XSH     vcsash  vbl     vsh   vsh   vs    ibsh  vdd   vss   shaper
 BISH    ibsh    vss     i = '0.25*ibias*tratio*v(vdd)/vdd'
-RSERVO  vsh     vshdc   1g
-CSERVO  vshdc   0       1
-BSERVO  vs      0       v = 'max(0, min(v(vdd), vref + 20*(vref - v(vshdc))))'
+VSERVO  vs      0       0.3
 
 .control
 set num_threads=1

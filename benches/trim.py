@@ -27,7 +27,7 @@ SETTLE_CHECK  = 20e-6         # baseline compared this long before the first pul
 BASELINE_TIME = 5e-6          # baseline average before a pulse
 TAIL_RUN      = 60e-6         # photon tail observed
 TAIL_LIMIT    = 0.1e-3        # photon tail settled, V
-SPACING_MIN   = 15e-6
+SPACING_MIN   = 10e-6
 SPACING_MAX   = 40e-6
 RISE          = 10e-9         # injection edge
 CHARGE_WINDOW = 1e-6          # injection node read again after each edge
@@ -47,6 +47,9 @@ CHARGE_LIMIT  = 0.01          # charge read from the waveform against the progra
 ITH_START     = 40e-9
 ITH_REFINE    = 3             # secant steps on the nominal THR, at most
 ITH_TOLERANCE = 0.1e-3        # THR against half the photon, V
+
+# ngspice's own settings, then longer gmin and source stepping
+SOLVER_PATHS  = ((), ("option itl1=400 gminsteps=60 srcsteps=60",))
 
 VECTORS = ["v(out)", "v(xdut.vsh)", "v(xdut.thr)", "v(inj)", "v(in)", "i(vbias)"]
 
@@ -87,6 +90,7 @@ class Bench:
         self.sessions = 0
         self.transients = 0
         self.retries = 0
+        self.resolved = 0
         self.draws = {}
 
 
@@ -145,7 +149,7 @@ class Session:
         lines += [f".param q{index} = 0" for index in range(1, PULSES + 1)]
         lines += [
             lib.staircase_source("VINJ", "injs", "0", LEAD, self.spacing, RISE, PULSES).rstrip(),
-            ".options method=gear reltol=1e-4 trtol=1",
+            ".options method=gear reltol=1e-4 trtol=1 rshunt=1e12",
             ".meas tran cinj_deck param='cinj'",
             ".save " + " ".join(VECTORS),
             ".end",
@@ -191,8 +195,17 @@ class Session:
         self.checked(lines)
 
     def operating_point(self, ith, code):
-        self.prepare(ith, code, [0.0] * PULSES)
-        text = self.checked(["op", "print v(xdut.thr) v(xdut.vsh)"])
+        # A point that gmin and source stepping cannot reach is tried once more on
+        # another iteration path, which changes the solver and not the circuit.
+        for attempt, options in enumerate(SOLVER_PATHS, 1):
+            self.prepare(ith, code, [0.0] * PULSES)
+            try:
+                text = self.checked([*options, "op", "print v(xdut.thr) v(xdut.vsh)"])
+                break
+            except MeasureError as error:
+                if not lib.unsolved(str(error)) or attempt == len(SOLVER_PATHS):
+                    raise
+                self.bench.resolved += 1
         return {"thr": lib.log_value(text, "v(xdut.thr)"), "baseline": lib.log_value(text, "v(xdut.vsh)")}
 
     def transient(self, label, ith, code, charges, steps, extra=None):
@@ -205,15 +218,27 @@ class Session:
         pauses = [when + self.spacing - PAUSE_GUARD for when in times] if extra is not None else [stop]
         name = f"{self.name}_{label}"
         wave = self.bench.folder / f"{name}.txt"
-        for attempt, step in enumerate(steps, 1):
+        # the finer step after a stalled one, and another iteration path after an
+        # operating point that no stepping reached
+        tries = [(step, SOLVER_PATHS[0]) for step in steps] + [(steps[-1], SOLVER_PATHS[-1])]
+        index = 0
+        while True:
+            step, options = tries[index]
             wave.unlink(missing_ok=True)
             self.prepare(ith, code, levels)
             try:
+                if options:
+                    self.checked(list(options))
                 text, reached = self.pulses(pauses, step, stop, extra)
                 break
             except MeasureError as error:
-                if "Timestep too small" in str(error) and attempt < len(steps):
+                if index < len(steps) - 1 and "Timestep too small" in str(error):
                     self.bench.retries += 1
+                    index += 1
+                    continue
+                if index < len(tries) - 1 and lib.unsolved(str(error)):
+                    self.bench.resolved += 1
+                    index = len(tries) - 1
                     continue
                 raise MeasureError(f"{name}: {error}") from None
         self.bench.transients += 1
@@ -446,12 +471,11 @@ def main():
         measured[lib.CODE_MID], state = threshold(sample, "code_16", ith, lib.CODE_MID, predicted, SAMPLE_SPAN)
         untrimmed = measured[lib.CODE_MID]
 
-        # DAC step toward the target
+        # DAC step toward the target, from the THR of two codes at their operating
+        # points over the photon's volts per electron, so it needs no third staircase
         other = lib.second_code(TARGET_E, untrimmed)
         quiet[other] = sample.operating_point(ith, other)
-        predicted = untrimmed + (quiet[other]["thr"] - quiet[lib.CODE_MID]["thr"]) / gain
-        measured[other], _ = confirm(sample, f"code_{other}", ith, other, predicted)
-        step = lib.dac_step(untrimmed, measured[other], other)
+        step = lib.dac_step(untrimmed, untrimmed + (quiet[other]["thr"] - quiet[lib.CODE_MID]["thr"]) / gain, other)
 
         code = lib.nearest_code(TARGET_E, untrimmed, step)
         if code not in measured:
@@ -473,7 +497,7 @@ def main():
     print(lib.format_figures(figures))
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"trim: {bench.sessions} ngspice processes, {bench.transients} transients, {bench.retries} repeated "
-          f"with the finer step, {usage.ru_utime + usage.ru_stime:.1f} core-s in ngspice, "
+          f"with the finer step, {bench.resolved} on the second solver path, {usage.ru_utime + usage.ru_stime:.1f} core-s in ngspice, "
           f"{time.monotonic() - started:.0f} s in all, baseline drift {state['drift'] * 1e3:.3f} mV "
           f"in one mid-scale transient", file=sys.stderr)
 

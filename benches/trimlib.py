@@ -84,6 +84,11 @@ def log_repeated(text, name):
     return values.pop()
 
 
+def unsolved(message):
+    # an operating point that no stepping reached
+    return bool(re.search(r"source stepping failed|transient op started", message, re.IGNORECASE))
+
+
 def check_log(text):
     match = LOG_FAILURES.search(text)
     if match:

@@ -6,7 +6,7 @@
 * unit current source, steered by SEL
 * ------------------------------------------------------------------------------
 .subckt trimunit GATE SEL SELB THR VREF VDD VSS
-XMS     MID   GATE  VDD   VDD   sg13_lv_pmos  w=1u    l=8u                 $ ITH/9, gm/ID 30, WL 8 for 3 % unit sigma
+XMS     MID   GATE  VDD   VDD   sg13_lv_pmos  w=1u    l=8u                 $ ITH/18, gm/ID 30, WL 8 for 3 % unit sigma
 XMON    MID   SEL   THR   VSS   sg13_lv_nmos  w=0.3u  l=0.5u               $ passes THR up to 0.6 V at VDD 1.08 V
 XMOFF   MID   SELB  VREF  VSS   sg13_lv_nmos  w=0.3u  l=0.5u               $ dump into VREF, so VREF's current does not move with the code
 .ends trimunit
@@ -20,14 +20,14 @@ XMOFF   MID   SELB  VREF  VSS   sg13_lv_nmos  w=0.3u  l=0.5u               $ dum
 * The NMOS mirror is a self-cascode because a plain L = 20 um pair gains 13 %
 * between the diode (0.25 V) and GATE (0.9 V) in weak inversion.
 XMNIC   ITH   ITH   NIN   VSS   sg13_lv_nmos  w=18u   l=1u    ng=18        $ shields XMNI, holds NIN near 0.1 V
-XMNI    NIN   ITH   VSS   VSS   sg13_lv_nmos  w=4.5u  l=20u   ng=9         $ 9 units of ITH/9, long for mirror match
+XMNI    NIN   ITH   VSS   VSS   sg13_lv_nmos  w=9u    l=20u   ng=18        $ 18 units of ITH/18, long for mirror match
 XMNMC   GATE  ITH   NMIR  VSS   sg13_lv_nmos  w=4u    l=1u    ng=4         $ shields XMNM from the 0.9 V on GATE
-XMNM    NMIR  ITH   VSS   VSS   sg13_lv_nmos  w=1u    l=20u   ng=2         $ 2 units, 2 ITH/9, the only overhead current
-XMPD    GATE  GATE  VDD   VDD   sg13_lv_pmos  w=2u    l=8u    ng=2         $ 2 units of ITH/9
+XMNM    NMIR  ITH   VSS   VSS   sg13_lv_nmos  w=1u    l=20u   ng=2         $ 2 units, 2 ITH/18, the only overhead current
+XMPD    GATE  GATE  VDD   VDD   sg13_lv_pmos  w=2u    l=8u    ng=2         $ 2 units of ITH/18
 XCW1    GATE  VSS   cparasitic    c=10f
 
 * main ITH copy
-XMPM    THR   GATE  VDD   VDD   sg13_lv_pmos  w=9u    l=8u    ng=9         $ 9 units, equals ITH
+XMPM    THR   GATE  VDD   VDD   sg13_lv_pmos  w=18u   l=8u    ng=18        $ 18 units, equals ITH
 XCW2    THR   VSS   cparasitic    c=10f
 
 * bit inverters

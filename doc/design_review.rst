@@ -3,10 +3,15 @@ Sakstripchannel design review
 =============================
 
 The plan was reviewed by reading it against the requirements before any circuit
-was drawn, and a second set of cases was worked through later. Each finding
-below names the case that failed, its severity, the change made and the run that
-now covers it. Results are from ``make test`` (``signoff run``) on the schematic
-with estimated wire loads, as the first transistor cut stands.
+was drawn, and a second set of cases was worked through later. The first
+transistor cut was then reviewed against the specification (R3 findings), the
+plan's changes were reviewed once more before they were built (S findings), and
+the circuit built from them was given to one more reviewer with only the
+specification, the plan and the netlists (N findings). Each finding below names
+the case that failed, its severity, the change made and the run that now covers
+it. Results of section 1 are from the first cut's ``make test``; results of
+sections 2 to 4 are from ``make test`` (``signoff run``) with the extracted CSA
+core, as this cut stands.
 
 1. Findings
 ===========
@@ -119,5 +124,5 @@ covers it.
        open finger or a spacing error would pass every row.
      - signoff/csa_core.toml of kind analog with the layout script, DRC, LVS
        and the layout fault, and the channel benches on its extracted netlist.
-     - csa_core configuration
-     - not built yet (signoff/pending, csa_core_layout)
+     - csa_core configuration (drc, lvs, faults)
+     - built; the planted open replica finger is caught by LVS

@@ -19,7 +19,7 @@ import numpy as np
 #  Kit, corners and sweep
 # ==============================================================================
 
-MODELS = Path("/opt/pdk/ihp-sg13g2/libs.tech/ngspice")
+MODELS = Path(os.environ.get("PDK_ROOT", "")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
 SPICEINIT = (
     f"osdi '{MODELS}/osdi/psp103.osdi'\n"
     f"osdi '{MODELS}/osdi/r3_cmc.osdi'\n"
@@ -31,6 +31,7 @@ CORNERS = {
     "ss_cold": ("mos_ss", -20.0, 1.08),
     "ss_hot":  ("mos_ss", 70.0,  1.08),
     "ff_cold": ("mos_ff", -20.0, 1.32),
+    "ff_hot":  ("mos_ff", 70.0,  1.08),
 }
 DEVICES = ("nmos", "pmos")
 

@@ -755,3 +755,4 @@ def test_a_run_that_stalls_at_every_step_fails(fake_bench):
     (fake_bench.parent / "bin" / "ngspice").write_text(behavioural_channel("sample"))
     with pytest.raises(MeasureError, match="Timestep too small"):
         trim.main()
+
