@@ -5,7 +5,7 @@
 PYTHON  ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all sim setup layout test pytest signoff tables clean
+.PHONY: all sim setup layout test pytest signoff crossings tables clean
 
 all: test
 
@@ -36,6 +36,10 @@ signoff:
 		echo "== signoff run $$config"; \
 		signoff run $$config; \
 	done
+
+# each block's bench at the crossings of the ranges, outside CI
+crossings: setup layout
+	signoff run crossings/crossings.toml --out build/crossings
 
 clean:
 	rm -rf build

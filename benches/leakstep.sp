@@ -19,6 +19,10 @@ meas tran thr_60 avg v(xdut.thr) from=10u to=20u
 meas tran peak max v(xdut.vsh) from=20u to=35u
 meas tran leak_60 avg i(vbias) from=10u to=20u
 let gain_e = (peak - base_60)/2235
+if gain_e le 0
+  echo "error: the photon gave no pulse above the baseline"
+  quit 1
+end
 set gain_e = $&gain_e
 let above_60 = thr_60 - base_60
 set above_60 = $&above_60

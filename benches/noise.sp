@@ -41,8 +41,15 @@ alter @vdd[pwl] = [ 0 $supply_dc 1 $supply_dc ]
 op
 let op_error_mv = abs(v(xdut.vsh) - $base_tran)*1e3
 let in_error_mv = abs(v(in) - $in_tran)*1e3
+let balance_mv = abs(v(xdut.vsh) - v(xdut.vref))*1e3
 if op_error_mv gt 1 or in_error_mv gt 1
   echo "error: operating point differs from the transient by $&op_error_mv mV at VSH and $&in_error_mv mV at IN"
+  quit 1
+end
+
+* the servo holds VSH on VREF, so a point far from it is a false solution
+if balance_mv gt 5
+  echo "error: VSH lies $&balance_mv mV from VREF at the operating point"
   quit 1
 end
 set op_error_mv = $&op_error_mv

@@ -56,11 +56,12 @@ VECTORS = ["v(out)", "v(xdut.vsh)", "v(xdut.thr)", "v(inj)", "v(in)", "i(vbias)"
 CINJ_DEVICE = "@c.xcinj.c1[capacitance]"
 
 # The fixture includes its neighbours by paths from the project root, while ngspice runs in
-# the run folder, so the root goes on the include search path.
+# the run folder, so the root goes on the include search path. setcs keeps its case, because
+# set lowers it and a clone in a folder with capitals then finds nothing.
 SPICEINIT = (
     "osdi '{kit}/libs.tech/ngspice/osdi/psp103.osdi'\n"
     "osdi '{kit}/libs.tech/ngspice/osdi/r3_cmc.osdi'\n"
-    "set sourcepath = ( {root} )\n"
+    "setcs sourcepath = ( {root} )\n"
 )
 
 
@@ -149,7 +150,7 @@ class Session:
         lines += [f".param q{index} = 0" for index in range(1, PULSES + 1)]
         lines += [
             lib.staircase_source("VINJ", "injs", "0", LEAD, self.spacing, RISE, PULSES).rstrip(),
-            ".options method=gear reltol=1e-4 trtol=1 rshunt=1e12",
+            ".options method=gear reltol=1e-4 trtol=1 noopiter rshunt=1e12",
             ".meas tran cinj_deck param='cinj'",
             ".save " + " ".join(VECTORS),
             ".end",

@@ -126,3 +126,188 @@ covers it.
        and the layout fault, and the channel benches on its extracted netlist.
      - csa_core configuration (drc, lvs, faults)
      - built; the planted open replica finger is caught by LVS
+
+2. Review of the first transistor cut
+=====================================
+
+The first cut was read against the specification and its cases were rerun at
+the crossing corners and with other leakage values. The table gives each
+finding and its state in this cut.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 28 14 14
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+     - Result
+   * - R3-1
+     - serious
+     - CI took 314 core-minutes, 306 of them in the trim bench, and would not
+       finish within 120 minutes on a 2-core machine.
+     - The trim bench runs two ngspice processes a sample, solves ITH from
+       operating points, predicts each threshold, takes the DAC step from the
+       THR of two codes and confirms the chosen code with a short staircase.
+     - ``time bash .ci/run`` on a clean clone (README)
+     - 45 to 77 core-s a sample; the whole CI time is in the README
+   * - R3-2
+     - serious
+     - At ff, 1.08 V, 70 C the gain was 17.5 uV/e, VCSA sat at M1's VGS with
+       the sink in triode and Mr unsaturated.
+     - Level-shift follower between HI and VCSA, M3's gate from a follower
+       replica (VG3), Mr's drain held by a follower, the fifth corner ff_hot,
+       and the rate deck fails on a solved ITH outside 5 to 200 nA.
+     - every row at ff_hot; rate
+     - gain 32.6 uV/e and 50 counts at ff_hot (make test)
+   * - R3-3
+     - serious
+     - THR rode on VBLD, which sees neither leakage nor the shaper offset, so
+       the threshold moved by 13 e per pA and the DAC step grew to 70 e.
+     - Baseline servo into the shaper's feedback reference, RTH and the DAC's
+       off units return to VREF, VBLD removed.
+     - trim (dispersion, trim_range); leakstep (leak_shift); rate
+     - leak_shift 1.4 to 8.9 e; step 33 to 36 e; untrimmed spread 74 to 134
+       e; the 50-pulse train counts 50 at every corner
+   * - R3-4
+     - serious
+     - The noise deck's operating point could fall back to a transient op
+       at 0 V and still pass the ENC row.
+     - The supply is held again after the reset, and the run is void when
+       VSH or IN at the operating point differ from the transient by more than
+       1 mV.
+     - noise at every corner
+     - check in place; no planted fault shows it yet (signoff/pending)
+   * - R3-5
+     - minor
+     - Peaking 1.127 us at ss_hot left 2 % of margin.
+     - IRF rises as T squared and C2 was set with the extracted core in place.
+     - pulse (peaking), extracted core
+     - 0.856 to 1.146 us; under 1 % of margin at ff_cold and ss_cold
+   * - R3-6
+     - minor
+     - 29.4 uA at tt against about 25 uA.
+     - VBL replica at a seventh, VBLD removed.
+     - pulse (power)
+     - 26.9 uA, 32.3 uW at tt
+   * - R3-7
+     - minor
+     - sizing/gmid.py named the kit's path, and ``make test`` needed pytest
+       that only .ci/run installed.
+     - The kit is found under $PDK_ROOT, and ``make test`` installs the
+       requirements and builds the layout first.
+     - a fresh clone and ``make test``
+     - in place
+
+3. Review of the planned changes
+================================
+
+One reviewer read the planned changes before they were built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 28 14 14
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+     - Result
+   * - S1
+     - serious
+     - A baseline holder as RTH's return is charged by RTH's current and
+       misses the photon.
+     - Servo into the shaper, RTH returns to VREF.
+     - rate at five corners
+     - 50 counts at every corner
+   * - S2
+     - serious
+     - A holder settles about 2 sigma of noise below the baseline and climbs
+       during a train, which noise-free runs do not show.
+     - A servo that is linear within the noise, whose asymmetry only limits
+       large excursions.
+     - rate (peak deviation)
+     - 2.2 to 4.5 % over 50 pulses; the steady-rate shift is N1
+   * - S3
+     - serious
+     - A 0.1 uA follower on the CSA output puts a pole under the crossover.
+     - 0.12 pF MIM on HI and a 0.25 uA follower.
+     - csa_loop, core_loop
+     - 78.8 to 92.2 deg (channel), 76.2 to 86.3 deg (core alone)
+   * - S4
+     - serious
+     - M3's gate on VSS puts X too low for the shifted node.
+     - M3's gate from VG3, a half-density replica of the follower.
+     - pulse (gain) at ss_cold and ff_hot
+     - gain 31.6 and 32.6 uV/e
+   * - S5
+     - serious
+     - Five corners of 20 samples at 230 core-s exceed the CI budget.
+     - See R3-1.
+     - ``time bash .ci/run``
+     - see the README
+
+4. Review of the circuit as built
+=================================
+
+A fresh reviewer got the specification, the plan and the netlists only, and ran
+its own decks. Its findings and what was done with each:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 28 14 14
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+     - Result
+   * - N1
+     - serious
+     - A steady 200 kHz train pulls the baseline 17 mV below VREF after 2 ms
+       at tt and 24 to 28 mV in steady state, so the threshold sits at 70 to
+       87 % of the amplitude.
+     - Gate the servo while OUT is high plus a hold-off. Not built in this
+       cut.
+     - a train of several servo time constants (not built)
+     - open (signoff/pending, rate_baseline)
+   * - N2
+     - serious
+     - With an on-chip timer, VSH crossed THR slowly at ss_cold when the
+       servo was released and the run stalled.
+     - The start-up lines come from the chip's sequencer and VS is held on
+       VREF until SUL falls; the benches run with trtol = 1.
+     - startup at five corners
+     - settles in 271 to 277 us (make test); not rerun with the threshold at
+       half the amplitude
+   * - N3
+     - serious
+     - The trim current returned through VREF's resistor, so a code change
+       stepped VREF by up to 27.6 mV and the servo followed over 1 ms.
+     - Off DAC units return to VREF, so VREF's current does not depend on the
+       code.
+     - trim
+     - in place; the code step in time is not simulated
+   * - N4
+     - minor
+     - A leakage step at ss_cold lifts the baseline 28.6 mV within 7 us, and
+       the slow direction of the servo takes 0.7 ms to remove it.
+     - None in this cut; the DC shift is held by leak_shift.
+     - leakstep (DC only)
+     - documented
+   * - N5
+     - minor
+     - Off trim switches leaked 1.9 nA each from THR at ff_hot.
+     - Fixed with N3, the off switches now sit 0.3 V below their source.
+     - trim at ff_hot
+     - step 33 to 35 e at ff_hot
+   * - N6
+     - minor
+     - The rate deck takes about 80 s a corner.
+     - Recorded in the CI budget.
+     - ``time bash .ci/run``
+     - see the README

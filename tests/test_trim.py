@@ -513,7 +513,7 @@ def test_bench_reads_a_clean_run(fake_bench):
     assert times == pytest.approx([trim.LEAD])
     spiceinit = (fake_bench / ".spiceinit").read_text()
     assert spiceinit.count("osdi ") == 2
-    assert f"set sourcepath = ( {Path.cwd()} )" in spiceinit
+    assert f"setcs sourcepath = ( {Path.cwd()} )" in spiceinit
     deck = (fake_bench / "trim_01_photon.sp").read_text()
     assert ".param ith = " in deck and ".param trim = 16" in deck and ".param q40 = 0" in deck
     assert f".include {fake_bench / 'header.spice'}" in deck
