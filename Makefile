@@ -31,11 +31,12 @@ test: setup layout pytest signoff
 pytest: setup
 	$(PYTHON) -m pytest -q tests
 
+# every configuration runs, and the target fails if any of them did
 signoff:
-	@set -e; for config in $(CONFIGS); do \
+	@status=0; for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
-		signoff run $$config; \
-	done
+		signoff run $$config || status=1; \
+	done; exit $$status
 
 # each block's bench at the crossings of the ranges, outside CI
 crossings: setup layout

@@ -61,11 +61,20 @@ let enc_e = onoise_total/$gain_e
 let gain_uv_e = $gain_e*1e6
 let noise_uv = onoise_total*1e6
 let det_leak_pa = -$det_leak_pa*1e12
+set enc_e = $&enc_e
+set noise_uv = $&noise_uv
+set gain_uv_e = $&gain_uv_e
+set det_leak_pa = $&det_leak_pa
 
-echo "enc_e = $&enc_e"
-echo "noise_uv = $&noise_uv"
-echo "gain224_uv_e = $&gain_uv_e"
-echo "det_leak_pa = $&det_leak_pa"
+* noise at the comparator's input, VSH - THR, which adds VREF's and RTH's own
+noise v(xdut.vsh, xdut.thr) vinj dec 20 100 100meg
+let enc_diff_e = onoise_total/$gain_e
+
+echo "enc_e = $enc_e"
+echo "enc_diff_e = $&enc_diff_e"
+echo "noise_uv = $noise_uv"
+echo "gain224_uv_e = $gain_uv_e"
+echo "det_leak_pa = $det_leak_pa"
 echo "op_error_mv = $op_error_mv"
 .endc
 .end

@@ -48,8 +48,10 @@ ITH_START     = 40e-9
 ITH_REFINE    = 3             # secant steps on the nominal THR, at most
 ITH_TOLERANCE = 0.1e-3        # THR against half the photon, V
 
-# ngspice's own settings, then longer gmin and source stepping
-SOLVER_PATHS  = ((), ("option itl1=400 gminsteps=60 srcsteps=60",))
+# ngspice's own settings, then longer gmin and source stepping; each path also names an
+# offset of the held supply, which stays 0 because a 1 uV offset rescued no failed sample
+SOLVER_PATHS  = (((), 0.0),
+                 (("option itl1=400 gminsteps=60 srcsteps=60",), 0.0))
 
 VECTORS = ["v(out)", "v(xdut.vsh)", "v(xdut.thr)", "v(inj)", "v(in)", "i(vbias)"]
 
@@ -188,18 +190,19 @@ class Session:
             raise MeasureError(f"{self.deck.name}: {error}") from None
         return text
 
-    def prepare(self, ith, code, levels):
+    def prepare(self, ith, code, levels, supply_offset=0.0):
         # reset drops every alter, so the supply is held again after it
         lines = [f"alterparam ith = {ith:.6e}", f"alterparam trim = {code}"]
         lines += [f"alterparam q{index} = {level:.3f}" for index, level in enumerate(levels, 1)]
-        lines += ["reset", f"alter @vdd[pwl] = [ 0 {self.bench.vdd} 1 {self.bench.vdd} ]"]
+        supply = self.bench.vdd + supply_offset
+        lines += ["reset", f"alter @vdd[pwl] = [ 0 {supply:.9g} 1 {supply:.9g} ]"]
         self.checked(lines)
 
     def operating_point(self, ith, code):
-        # A point that gmin and source stepping cannot reach is tried once more on
-        # another iteration path, which changes the solver and not the circuit.
-        for attempt, options in enumerate(SOLVER_PATHS, 1):
-            self.prepare(ith, code, [0.0] * PULSES)
+        # A point that gmin and source stepping cannot reach is tried again on the
+        # other solver paths.
+        for attempt, (options, offset) in enumerate(SOLVER_PATHS, 1):
+            self.prepare(ith, code, [0.0] * PULSES, offset)
             try:
                 text = self.checked([*options, "op", "print v(xdut.thr) v(xdut.vsh)"])
                 break
@@ -221,12 +224,12 @@ class Session:
         wave = self.bench.folder / f"{name}.txt"
         # the finer step after a stalled one, and another iteration path after an
         # operating point that no stepping reached
-        tries = [(step, SOLVER_PATHS[0]) for step in steps] + [(steps[-1], SOLVER_PATHS[-1])]
+        tries = [(step, SOLVER_PATHS[0]) for step in steps] + [(steps[-1], path) for path in SOLVER_PATHS[1:]]
         index = 0
         while True:
-            step, options = tries[index]
+            step, (options, offset) = tries[index]
             wave.unlink(missing_ok=True)
-            self.prepare(ith, code, levels)
+            self.prepare(ith, code, levels, offset)
             try:
                 if options:
                     self.checked(list(options))
@@ -239,7 +242,7 @@ class Session:
                     continue
                 if index < len(tries) - 1 and lib.unsolved(str(error)):
                     self.bench.resolved += 1
-                    index = len(tries) - 1
+                    index = max(index + 1, len(steps))
                     continue
                 raise MeasureError(f"{name}: {error}") from None
         self.bench.transients += 1
@@ -498,7 +501,7 @@ def main():
     print(lib.format_figures(figures))
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"trim: {bench.sessions} ngspice processes, {bench.transients} transients, {bench.retries} repeated "
-          f"with the finer step, {bench.resolved} on the second solver path, {usage.ru_utime + usage.ru_stime:.1f} core-s in ngspice, "
+          f"with the finer step, {bench.resolved} on another solver path, {usage.ru_utime + usage.ru_stime:.1f} core-s in ngspice, "
           f"{time.monotonic() - started:.0f} s in all, baseline drift {state['drift'] * 1e3:.3f} mV "
           f"in one mid-scale transient", file=sys.stderr)
 

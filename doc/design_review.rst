@@ -161,7 +161,7 @@ finding and its state in this cut.
        replica (VG3), Mr's drain held by a follower, the fifth corner ff_hot,
        and the rate deck fails on a solved ITH outside 5 to 200 nA.
      - every row at ff_hot; rate
-     - gain 32.6 uV/e and 50 counts at ff_hot (make test)
+     - gain 33.0 uV/e and 50 counts at ff_hot (make test)
    * - R3-3
      - serious
      - THR rode on VBLD, which sees neither leakage nor the shaper offset, so
@@ -169,8 +169,8 @@ finding and its state in this cut.
      - Baseline servo into the shaper's feedback reference, RTH and the DAC's
        off units return to VREF, VBLD removed.
      - trim (dispersion, trim_range); leakstep (leak_shift); rate
-     - leak_shift 1.4 to 8.9 e; step 33 to 36 e; untrimmed spread 74 to 134
-       e; the 50-pulse train counts 50 at every corner
+     - leak_shift 2.9 to 10.0 e; step 33 to 36 e; the 50-pulse train
+       counts 50 at every corner (make test)
    * - R3-4
      - serious
      - The noise deck's operating point could fall back to a transient op
@@ -185,7 +185,7 @@ finding and its state in this cut.
      - Peaking 1.127 us at ss_hot left 2 % of margin.
      - IRF rises as T squared and C2 was set with the extracted core in place.
      - pulse (peaking), extracted core
-     - 0.856 to 1.146 us; under 1 % of margin at ff_cold and ss_cold
+     - 0.868 to 1.148 us; under 1 % of margin at ss_cold (make test)
    * - R3-6
      - minor
      - 29.4 uA at tt against about 25 uA.
@@ -230,19 +230,19 @@ One reviewer read the planned changes before they were built.
      - A servo that is linear within the noise, whose asymmetry only limits
        large excursions.
      - rate (peak deviation)
-     - 2.2 to 4.5 % over 50 pulses; the steady-rate shift is N1
+     - 2.2 to 5.3 % over 50 pulses (make test); the steady-rate shift is N1
    * - S3
      - serious
      - A 0.1 uA follower on the CSA output puts a pole under the crossover.
      - 0.12 pF MIM on HI and a 0.25 uA follower.
      - csa_loop, core_loop
-     - 78.8 to 92.2 deg (channel), 76.2 to 86.3 deg (core alone)
+     - 79.0 to 92.4 deg (channel), 76.2 to 86.3 deg (core alone, make test)
    * - S4
      - serious
      - M3's gate on VSS puts X too low for the shifted node.
      - M3's gate from VG3, a half-density replica of the follower.
      - pulse (gain) at ss_cold and ff_hot
-     - gain 31.6 and 32.6 uV/e
+     - gain 31.5 and 33.0 uV/e (make test)
    * - S5
      - serious
      - Five corners of 20 samples at 230 core-s exceed the CI budget.
@@ -282,7 +282,7 @@ its own decks. Its findings and what was done with each:
      - The start-up lines come from the chip's sequencer and VS is held on
        VREF until SUL falls; the benches run with trtol = 1.
      - startup at five corners
-     - settles in 271 to 277 us (make test); not rerun with the threshold at
+     - settles in 272 to 277 us (make test); not rerun with the threshold at
        half the amplitude
    * - N3
      - serious

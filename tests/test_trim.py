@@ -589,6 +589,7 @@ params = {name: float(value) for name, value in re.findall(r"^\.param (\w+) = (\
 pending = {}
 source = re.findall(r"([0-9.]+)u (0|\{(q\d+)\*echarge/cinj\})", deck)
 wave, pause, now = None, None, None
+option_seen = False
 
 def channel(stop):
     levels = [(float(when) * 1e-6, params[name] if name else 0.0) for when, _, name in source]
@@ -628,14 +629,23 @@ for line in sys.stdin:
         params.update(pending)
         pending.clear()
         wave = None
+        option_seen = False
+    elif words[0] == "option":
+        option_seen = True
     elif words[0] == "delete":
         pause = None
     elif words[0] == "stop":
         pause = float(words[4])
     elif words[0] == "op":
+        if UNSOLVED:
+            print("Warning: source stepping failed", flush=True)
+            continue
         print("Doing analysis at TEMP = 27.000000")
     elif words[0] == "tran":
         tmax, stop = float(words[4]), float(words[2])
+        if UNSOLVED:
+            print("Warning: source stepping failed", flush=True)
+            continue
         if STALL:
             print("doAnalyses: TRAN:  Timestep too small; time = 1e-05", flush=True)
             continue
@@ -664,8 +674,8 @@ for line in sys.stdin:
 """
 
 
-def behavioural_channel(stall="False"):
-    return FAKE_CHANNEL.replace("if STALL:", f"if {stall}:")
+def behavioural_channel(stall="False", unsolved="False"):
+    return FAKE_CHANNEL.replace("if STALL:", f"if {stall}:").replace("if UNSOLVED:", f"if {unsolved}:")
 
 
 def run_command(fake_bench, capsys, channel):
@@ -756,3 +766,14 @@ def test_a_run_that_stalls_at_every_step_fails(fake_bench):
     with pytest.raises(MeasureError, match="Timestep too small"):
         trim.main()
 
+
+def test_an_unsolved_operating_point_takes_another_solver_path(fake_bench, capsys):
+    figures, err = run_command(fake_bench, capsys, behavioural_channel(unsolved="sample and not option_seen"))
+    assert "ith_na" in figures
+    assert " 0 on another solver path" not in err
+
+
+def test_an_operating_point_that_no_path_solves_fails(fake_bench):
+    (fake_bench.parent / "bin" / "ngspice").write_text(behavioural_channel(unsolved="sample"))
+    with pytest.raises(MeasureError, match="source stepping failed"):
+        trim.main()

@@ -5,75 +5,119 @@ chip, in IHP SG13G2 with sg13_lv MOS at 1.2 V. It counts 8.047 keV Cu K-alpha ph
 at 200 kHz. The strip collects holes, so a photon makes the CSA output fall. A folded-cascode charge
 amplifier with a replica-set continuous reset supplies the CR, a Gm-C integrator the RC, and a
 hysteretic discriminator fires while the shaper output is above a threshold that a 5-bit current DAC
-trims.
+trims. A slow baseline servo holds the shaper's baseline on the threshold's own reference VREF, so
+leakage, offsets and the corner move nothing between baseline and threshold.
 
 ```
-            Cinj (bench)                      VBL ------------+
-  CAL ---||---+                                |               |                 VBLD
-              |   +-------------------+        |  +---------+  |  +---------+     |
-  strip ------+---| csa_core          |--------+--| shaper  |--+--| disc    |-----+--- OUT
-  (1.2 pF,   IN   | NMOS-input folded | VCSA      | Gm-C    | VSH | RTH,    |
-   60 pA)         | cascode, Cf, Mf,  |           | triplets|     | hyst.   |
-                  | replica Mr        |           +---------+     +----^----+
-                  +--------^----------+                                | ITH + code ITH/9
-  IBIAS, IRF ---> bias (filtered mirrors, VBL replica, VBLD) ------> trimdac <--- TRIM[4:0]
+            Cinj (bench)                                                        VREF
+  CAL ---||---+                                                                   |
+              |   +-------------------+ VCSA  +---------+ VSH     +---------+     |
+  strip ------+---| csa_core          |-------| shaper  |----+----| disc    |-----+--- OUT
+  (1.2 pF,   IN   | NMOS-input folded |       | Gm-C    |    |    | RTH,    |
+   60 pA)         | cascode, level    |  VBL  | triplets|<-+ |    | hyst.   |
+                  | shift, Cf, Mf, Mr |------>+---------+  | |    +----^----+
+                  +--------^----------+                VS  | |         | ITH + code ITH/18
+                           |                     +---------+-+-+       |
+  IBIAS, IRF ---> bias (filtered mirrors, VBL,   | servo (VSH - VREF) |  trimdac <--- TRIM[4:0]
+  SU, SUL, SB     VG3, VREF) ------------------> +--------------------+
 ```
+
+The channel's ports are listed below. IBIAS, IRF and ITH stand for the chip's bias generator and global
+threshold DAC, and SU, SUL and SB for its start-up sequencer.
+
+| Port      | Kind        | Value                                                                 |
+|-----------|-------------|-----------------------------------------------------------------------|
+| VDD, VSS  | supply      | 1.08 to 1.32 V                                                        |
+| IN        | analog in   | strip input                                                           |
+| OUT       | digital out | high while the shaper output is above threshold                       |
+| IBIAS     | current in  | 1.0 uA at 27 C, PTAT, sunk by the channel                              |
+| IRF       | current in  | 1.2 nA at 27 C, rising as T squared, into the reset replica's drain   |
+| ITH       | current in  | global threshold current, 20 to 60 nA over the corners                 |
+| TRIM[4:0] | digital in  | trim code, offset binary, 16 is mid-scale, step ITH/18                |
+| SU        | digital in  | high for the first 120 us: IN tied to VBL, bias filters bypassed       |
+| SUL       | digital in  | high for the first 170 us: servo output held on VREF                   |
+| SB        | digital in  | low for the first 270 us: servo boosted to settle within start-up      |
 
 ## Results
 
-The table gives the first transistor cut as simulated by `make test` (`signoff run
-signoff/channel.toml`), on the schematic with estimated wire loads. Nothing is extracted yet. The
-figures cover the four corners (tt at 1.2 V and 27 C, ss at 1.08 V and -20 C or 70 C, ff at 1.32 V and
--20 C), and power is held at tt only. Every row below is met on the schematic.
+The table gives each row of the specification at the five locked corners (tt at 1.2 V and 27 C;
+ss_cold and ss_hot at 1.08 V, -20 C and 70 C; ff_cold at 1.32 V and -20 C; ff_hot at 1.08 V and 70 C).
+The column "extracted core" is `make test` (`signoff run signoff/channel.toml`, CI run), in which the CSA
+core is the netlist extracted from its drawn layout and the other blocks are schematics. The column
+"schematic" is `signoff sim ... --schematic` on every block, for comparison; it has no wire loads.
+Power is held at tt only.
 
-| Row                        | Limit           | Schematic result                  |
-|----------------------------|-----------------|-----------------------------------|
-| 50 pulses at 200 kHz       | 50 counts       | 50 at all four corners            |
-| ENC at 1 us peaking        | 140 e- rms      | 116 at tt, 127 worst (ss_hot)     |
-| peaking time               | 0.85 to 1.15 us | 0.91 to 1.13 us                   |
-| gain at the shaper output  | 20 to 45 uV/e-  | 28.7 to 37.7 uV/e-                |
-| peak at 200 kHz            | within 10 %     | 0.85 % worst                      |
-| CSA phase margin           | 55 deg or more  | 90 deg worst (ss_cold)            |
-| shaper loop phase margin   | 55 deg or more  | 78 deg worst (ss_cold)            |
-| start-up                   | 500 us or less  | 412 us worst (ss_hot)             |
-| dispersion after trim      | 20 e- rms       | 13.6 to 19.9 e- (19.9 at ss_cold) |
-| untrimmed sigma / DAC step | 5 LSB or less   | 3.2 to 4.5 LSB                    |
-| power at tt                | 60 uW           | 35.3 uW                           |
+| Row                          | Limit            | Extracted core                    | Schematic                 |
+|------------------------------|------------------|-----------------------------------|---------------------------|
+| 50 pulses at 200 kHz         | 50 counts        | 50 at all five corners            | 50 at all five corners    |
+| ENC at 1 us peaking          | 140 e- rms       | 115 at tt, 135 worst (ff_hot)     | 113 at tt, 134 worst      |
+| peaking time                 | 0.85 to 1.15 us  | 0.868 to 1.148 us                 | 0.821 to 1.096 us         |
+| gain at the shaper output    | 20 to 45 uV/e-   | 28.2 to 40.4 uV/e-                | 30.2 to 43.9 uV/e-        |
+| peak at 200 kHz              | within 10 %      | 5.3 % worst (ss_cold)             | 3.9 % worst               |
+| CSA phase margin             | 55 deg or more   | 79.0 deg worst (ss_cold)          | 78.4 deg worst            |
+| shaper loop phase margin     | 55 deg or more   | 72.6 deg worst (ff_cold)          | 72.5 deg worst            |
+| other loops (replica, hold, servo) | 55 deg or more | 85.1 deg worst               | 85.0 deg worst            |
+| start-up                     | 500 us or less   | 277 us worst (ff_cold)            | 277 us worst              |
+| dispersion after trim        | 20 e- rms        | 9.6 to 11.3 e-, 4 samples unsolved | not run                  |
+| untrimmed sigma / DAC step   | 5 LSB or less    | 2.0 to 2.5 LSB, 4 samples unsolved | not run                  |
+| power at tt                  | 60 uW            | 32.2 uW (26.9 uA)                 | 32.2 uW                   |
+| core phase margin (core alone) | 55 deg or more | 76.2 to 86.3 deg                  | 74.6 to 88.1 deg          |
+| leakage 60 to 120 pA (own row) | 150 e- or less | 10.0 e- worst (ff_hot)            | 8.4 e- worst              |
 
-The untrimmed threshold spread is 185 to 232 e- rms over the 20 fixed-seed mismatch samples of each
-corner, and the DAC step is about 50 e- at tt. The dispersion after trim meets its row with almost no
-margin at ss_cold, where the step is larger (design notes, section 2.3). The stretch goals (ENC of
-90 e- at tt, dispersion of 8 e-) are not met.
+The untrimmed threshold spread is 76 to 92 e rms over the fixed-seed mismatch samples of each corner, and
+the DAC step is 33 to 34 e. Four of the 100 samples (three at ss_cold, one at ff_cold) stop at an
+operating point that no solver path reaches, so the dispersion and trim-range rows are not measured at
+those two corners and stand in `signoff/pending`; the figures above are over the samples that ran. The stretch goals (ENC of 90 e at tt, dispersion of 8 e) are not met. The
+peaking time has under 1 % of margin at both ff_cold and ss_cold (design notes, section 4.7).
 
-Not built yet, and listed in `signoff/pending`: the drawn and extracted CSA core with its
-configuration of kind analog, the Verilog-A model and its agreement row, the threshold-scan S-curves
-and count-rate curve, the trim-search logic with its bench, reset test and flow, the planted faults,
-the datasheet, and the runs at the crossings of the specification's ranges.
+Not built yet, and listed in `signoff/pending`: the Verilog-A model and its agreement row, the
+threshold-scan S-curves and count-rate curve, the trim-search logic with its bench, reset test and flow,
+the model's and the logic's planted faults, and the datasheet. Two known faults are open there too: a
+steady 200 kHz train pulls the baseline below VREF over milliseconds (design review N1), and no planted
+fault shows the noise deck's operating-point check yet.
+
+The crossings of the ranges (slow devices with fast passives and the reverse, sf and fs at both ends of
+supply and temperature) are run by `make crossings`, outside CI. Their results are in the design notes,
+section 5.
+
+## CI cost
+
+A clean clone's `time bash .ci/run` with an empty HOME on the 8-core development machine took
+19.3 minutes of wall time and 122.4 core-minutes (121.5 user, 0.9 sys), of which the trim bench took
+about 97 (54 to 66 core-seconds a sample on average over the corners). On a 2-core machine this is
+about 62 minutes, within the 120-minute limit.
 
 ## Use
 
-| Command     | What it does                                                             |
-|-------------|--------------------------------------------------------------------------|
-| `make sim`  | the main job: the rate bench at tt, printing the count of 50 pulses       |
-| `make test` | pytest on the measurement code, then `signoff run` on each configuration |
+| Command     | What it does                                                                      |
+|-------------|-----------------------------------------------------------------------------------|
+| `make sim`  | the main job: the rate bench at tt, printing the count of 50 pulses                |
+| `make test` | installs the Python packages, draws the CSA core, runs pytest on the measurement code, then `signoff run` on each configuration in `signoff/` |
 
-`make tables` writes the gm/ID tables of `sizing/` into `build/gmid/`. `.ci/run` installs what the
-tests use and runs `make test`.
+`make tables` writes the gm/ID tables of `sizing/` into `build/gmid/`, `make layout` writes the CSA
+core's GDS into `build/layout/`, and `make crossings` runs the crossing corners. `.ci/run` installs
+make and runs `make test`.
 
 ## Sign-off
 
 The project needs `signoff`, the sign-off tool installed on the design machines, together with
-ngspice 45 and the IHP SG13G2 kit under `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` is signed off.
-`SIGNOFF OPEN` means that every failing item stands in `signoff/pending` with its reason, which is the
-state of this cut.
+ngspice 45, KLayout and the IHP SG13G2 kit under `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` is
+signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending` with its reason,
+which is the state of the channel in this cut; the CSA core's own configuration ends `SIGNOFF PASS`.
+
+The channel's simulations run with ngspice's options `noopiter` and `rshunt=1e12` (1 TOhm from every
+node). Without them the operating point failed at ss_cold and ff_cold with the extracted core, although
+the start-up transient reaches the same state; the shunt moves no figure by more than 0.5 %.
 
 ## Layout of the tree
 
 | Folder   | Contents                                                         |
 |----------|------------------------------------------------------------------|
-| cells    | the five leaf blocks and `channel.spice`                          |
-| sizing   | gm/ID sweeps and the table lookup                                |
-| benches  | ngspice decks, the trim command bench and their fixtures         |
-| signoff  | `channel.toml`, the locked `channel.limits.toml`, `pending`       |
-| tests    | pytest tests of the measurement code                             |
-| doc      | design review and design notes                                   |
+| cells     | the six leaf blocks and `channel.spice`                                     |
+| layout    | the gdstk script of the CSA core and its picture                           |
+| sizing    | gm/ID sweeps and the table lookup                                          |
+| benches   | ngspice decks, the trim command bench and their fixtures                   |
+| signoff   | `channel.toml`, `csa_core.toml`, the locked limits files, `pending`        |
+| crossings | the configuration of the crossing corners, run outside CI                  |
+| tests     | pytest tests of the measurement code, and the planted faults               |
+| doc       | design review, design notes and the layout picture                         |
