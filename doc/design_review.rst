@@ -152,7 +152,8 @@ finding and its state in this cut.
        operating points, predicts each threshold, takes the DAC step from the
        THR of two codes and confirms the chosen code with a short staircase.
      - ``time bash .ci/run`` on a clean clone (README)
-     - 45 to 77 core-s a sample; the whole CI time is in the README
+     - 54 to 66 core-s a sample on average; 122.4 core-minutes for the whole
+       CI run, 19.3 minutes on 8 cores
    * - R3-2
      - serious
      - At ff, 1.08 V, 70 C the gain was 17.5 uV/e, VCSA sat at M1's VGS with
@@ -169,17 +170,22 @@ finding and its state in this cut.
      - Baseline servo into the shaper's feedback reference, RTH and the DAC's
        off units return to VREF, VBLD removed.
      - trim (dispersion, trim_range); leakstep (leak_shift); rate
-     - leak_shift 2.9 to 10.0 e; step 33 to 36 e; the 50-pulse train
-       counts 50 at every corner (make test)
+     - leak_shift 2.9 to 10.0 e; step 33 to 34 e; trimmed spread 9.6 to
+       11.3 e and untrimmed 2.0 to 2.5 LSB over the samples that ran, 4 of
+       100 samples unsolved (signoff/pending); 50 counts at every corner
+       (CI run)
    * - R3-4
      - serious
      - The noise deck's operating point could fall back to a transient op
        at 0 V and still pass the ENC row.
-     - The supply is held again after the reset, and the run is void when
-       VSH or IN at the operating point differ from the transient by more than
-       1 mV.
-     - noise at every corner
-     - check in place; no planted fault shows it yet (signoff/pending)
+     - The supply is held again after the reset, the run is void when VSH or
+       IN at the operating point differ from the transient by more than 1 mV,
+       and the distance of VSH from VREF at the operating point is the
+       project's own row servo_balance (5 mV at most), which the servo keeps
+       near zero on every true solution.
+     - noise at every corner; the planted fault servo_inputs_swapped
+     - servo_balance 0.13 to 1.5 mV (CI run); the fault's false operating
+       point (VSH 245 mV from VREF at tt) fails it
    * - R3-5
      - minor
      - Peaking 1.127 us at ss_hot left 2 % of margin.
@@ -248,7 +254,7 @@ One reviewer read the planned changes before they were built.
      - Five corners of 20 samples at 230 core-s exceed the CI budget.
      - See R3-1.
      - ``time bash .ci/run``
-     - see the README
+     - 122.4 core-minutes (CI run)
 
 4. Review of the circuit as built
 =================================
@@ -310,4 +316,4 @@ its own decks. Its findings and what was done with each:
      - The rate deck takes about 80 s a corner.
      - Recorded in the CI budget.
      - ``time bash .ci/run``
-     - see the README
+     - 122.4 core-minutes in all (CI run)

@@ -63,6 +63,7 @@ Power is held at tt only.
 | power at tt                  | 60 uW            | 32.2 uW (26.9 uA)                 | 32.2 uW                   |
 | core phase margin (core alone) | 55 deg or more | 76.2 to 86.3 deg                  | 74.6 to 88.1 deg          |
 | leakage 60 to 120 pA (own row) | 150 e- or less | 10.0 e- worst (ff_hot)            | 8.4 e- worst              |
+| VSH against VREF at the operating point (own row) | 5 mV or less | 1.5 mV worst (ff_cold) | not run |
 
 The untrimmed threshold spread is 76 to 92 e rms over the fixed-seed mismatch samples of each corner, and
 the DAC step is 33 to 34 e. Four of the 100 samples (three at ss_cold, one at ff_cold) stop at an
@@ -72,9 +73,12 @@ peaking time has under 1 % of margin at both ff_cold and ss_cold (design notes, 
 
 Not built yet, and listed in `signoff/pending`: the Verilog-A model and its agreement row, the
 threshold-scan S-curves and count-rate curve, the trim-search logic with its bench, reset test and flow,
-the model's and the logic's planted faults, and the datasheet. Two known faults are open there too: a
-steady 200 kHz train pulls the baseline below VREF over milliseconds (design review N1), and no planted
-fault shows the noise deck's operating-point check yet.
+the model's and the logic's planted faults, and the datasheet. One known fault is open there too: a
+steady 200 kHz train pulls the baseline below VREF over milliseconds (design review N1).
+
+Three planted faults are caught: an unconnected replica finger in the layout script (LVS), the shaper's
+feedback referred to VBL instead of the servo (leak_shift), and the servo's inputs swapped
+(servo_balance).
 
 The crossings of the ranges (slow devices with fast passives and the reverse, sf and fs at both ends of
 supply and temperature) are run by `make crossings`, outside CI. Their results are in the design notes,
