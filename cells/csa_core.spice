@@ -24,8 +24,8 @@ XMF   FB    VGF   VCSA  VSS  sg13_lv_nmos w=0.5u  l=8u   ng=1  $ weak inversion,
 XMR   IRF   VGF   VBL   VSS  sg13_lv_nmos w=3u    l=8u   ng=6  $ six units of MF, Rf = 6 UT / IRF
 
 * start-up switch
-* SU is high for the first 150 to 200 us and ties IN to VBL, the replica of
-* M1's VGS, so IN does not wait for Mf's nanoamperes. A short across the
+* SU is high for the first 120 us of the chip's start-up sequence and ties IN
+* to VBL, the replica of M1's VGS, so IN does not wait for Mf's nanoamperes. A short across the
 * feedback instead made the loop oscillate. When off, its gate sits 0.2 V below
 * both ends and it leaks under 1 pA at ff_hot.
 XMSU  IN    SU    VBL   VSS  sg13_lv_nmos w=0.15u l=2u   ng=1  $ about 100 kOhm when on

@@ -4,7 +4,7 @@
 .subckt servo VSH VREF VS SUL SB IBSH VDD VSS
 
 * tail, ten half-density shaper fingers in series
-* At 1 nA every device is kept at a high density, because a low-density lv
+* At 0.5 nA every device is kept at a high density, because a low-density lv
 * device leaks a sizeable part of that at VGS = 0 when hot.
 XMT1  T1    IBSH  VDD   VDD  sg13_lv_pmos w=1u    l=40u  ng=1  $ 0.5 nA PTAT, a twentieth of a shaper finger
 XMT2  T2    IBSH  T1    VDD  sg13_lv_pmos w=1u    l=40u  ng=1

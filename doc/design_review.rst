@@ -277,8 +277,9 @@ its own decks. Its findings and what was done with each:
      - A steady 200 kHz train pulls the baseline 17 mV below VREF after 2 ms
        at tt and 24 to 28 mV in steady state, so the threshold sits at 70 to
        87 % of the amplitude.
-     - Gate the servo while OUT is high plus a hold-off. Not built in this
-       cut.
+     - Gate the servo while OUT is high plus a hold-off. A gate was drafted
+       and given to a fresh reviewer (section 5), whose findings stopped it,
+       so it is not built in this cut.
      - a train of several servo time constants (not built)
      - open (signoff/pending, rate_baseline)
    * - N2
@@ -317,3 +318,58 @@ its own decks. Its findings and what was done with each:
      - Recorded in the CI budget.
      - ``time bash .ci/run``
      - 122.4 core-minutes in all (CI run)
+
+5. Review of a drafted hold-off gate
+====================================
+
+To remove N1, the servo's 0.5 nA tail was to be cut while OUT is high and for
+about 2 us after it falls (node HB emptied by OUT and refilled by 10 nA into
+38 fF, an inverter, and a PMOS tail switch). The draft was given to one more
+fresh reviewer with the specification, the plan and the netlists, and its
+findings below kept it out of this cut.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 28 14 14
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+     - Result
+   * - G1
+     - serious
+     - At 200 kHz and tt the tail is on for only 1.3 us of every 5 us, while
+       VSH is still about 9 mV above the baseline on the pulse's tail, so the
+       baseline still settles about 9 mV below VREF (24 to 28 mV without the
+       gate).
+     - End the hold-off when VSH is back near the baseline, or subtract the
+       known mean charge per count from the integrator.
+     - a train of 10 ms or more at 200 kHz at five corners (not built)
+     - gate not built
+   * - G2
+     - serious
+     - Above about 250 to 300 kHz periodic, or under Poisson trains towards
+       2 MHz, the tail never reopens. VS then integrates its leakage upwards
+       (4.4 pA at tt, 39 pA at ff_hot), and at ff_hot the baseline would pass
+       THR within about 10 ms and hold OUT high for good.
+     - Keep an ungated part of the tail, or give the gate a minimum duty.
+     - a 20 ms burst at ff_hot followed by quiet (not built)
+     - gate not built
+   * - G3
+     - minor
+     - The hold-off spreads from 1.58 us (ff_hot) to 2.74 us (ss_cold).
+     - Derive it from the shaper's time constant, or end it on VSH.
+     - a hold-off deck at five corners (not built)
+     - gate not built
+   * - G4
+     - minor
+     - HB ramps slowly into a plain inverter, which draws 2 to 6 pC a count,
+       0.4 to 1.2 uA at 200 kHz.
+     - A current-starved or Schmitt inverter.
+     - supply current during the train (not built)
+     - gate not built
+
+The draft also stalled the time step at the first falling edge of OUT until its
+switch node carried 54 fF, as SU and SUL do.
