@@ -152,8 +152,8 @@ finding and its state in this cut.
        operating points, predicts each threshold, takes the DAC step from the
        THR of two codes and confirms the chosen code with a short staircase.
      - ``time bash .ci/run`` on a clean clone (README)
-     - 54 to 66 core-s a sample on average; 122.4 core-minutes for the whole
-       CI run, 19.3 minutes on 8 cores
+     - 52 to 72 core-s a sample on average; 127.4 core-minutes for the whole
+       CI run, 17.7 minutes on 8 cores
    * - R3-2
      - serious
      - At ff, 1.08 V, 70 C the gain was 17.5 uV/e, VCSA sat at M1's VGS with
@@ -254,7 +254,7 @@ One reviewer read the planned changes before they were built.
      - Five corners of 20 samples at 230 core-s exceed the CI budget.
      - See R3-1.
      - ``time bash .ci/run``
-     - 122.4 core-minutes (CI run)
+     - 127.4 core-minutes (CI run)
 
 4. Review of the circuit as built
 =================================
@@ -317,7 +317,7 @@ its own decks. Its findings and what was done with each:
      - The rate deck takes about 80 s a corner.
      - Recorded in the CI budget.
      - ``time bash .ci/run``
-     - 122.4 core-minutes in all (CI run)
+     - 127.4 core-minutes in all (CI run)
 
 5. Review of a drafted hold-off gate
 ====================================

@@ -44,32 +44,35 @@ The table gives each row of the specification at the five locked corners (tt at 
 ss_cold and ss_hot at 1.08 V, -20 C and 70 C; ff_cold at 1.32 V and -20 C; ff_hot at 1.08 V and 70 C).
 The column "extracted core" is `make test` (`signoff run signoff/channel.toml`, CI run), in which the CSA
 core is the netlist extracted from its drawn layout and the other blocks are schematics. The column
-"schematic" is `signoff sim ... --schematic` on every block, for comparison; it has no wire loads.
+"schematic" is `signoff sim ... --schematic` on every block, for comparison. It has no wire loads on the
+core, so its peaking is 4 % short and misses the row at ff_cold and ff_hot; the rows hold with the
+extracted core, as the specification asks.
 Power is held at tt only.
 
 | Row                          | Limit            | Extracted core                    | Schematic                 |
 |------------------------------|------------------|-----------------------------------|---------------------------|
 | 50 pulses at 200 kHz         | 50 counts        | 50 at all five corners            | 50 at all five corners    |
 | ENC at 1 us peaking          | 140 e- rms       | 115 at tt, 135 worst (ff_hot)     | 113 at tt, 134 worst      |
-| peaking time                 | 0.85 to 1.15 us  | 0.868 to 1.148 us                 | 0.821 to 1.096 us         |
+| peaking time                 | 0.85 to 1.15 us  | 0.868 to 1.148 us                 | 0.826 to 1.097 us (missed) |
 | gain at the shaper output    | 20 to 45 uV/e-   | 28.2 to 40.4 uV/e-                | 30.2 to 43.9 uV/e-        |
-| peak at 200 kHz              | within 10 %      | 5.3 % worst (ss_cold)             | 3.9 % worst               |
-| CSA phase margin             | 55 deg or more   | 79.0 deg worst (ss_cold)          | 78.4 deg worst            |
+| peak at 200 kHz              | within 10 %      | 5.3 % worst (ss_cold)             | 4.1 % worst               |
+| CSA phase margin             | 55 deg or more   | 79.0 deg worst (ss_cold)          | 78.5 deg worst            |
 | shaper loop phase margin     | 55 deg or more   | 72.6 deg worst (ff_cold)          | 72.5 deg worst            |
 | other loops (replica, hold, servo) | 55 deg or more | 85.1 deg worst               | 85.0 deg worst            |
 | start-up                     | 500 us or less   | 277 us worst (ff_cold)            | 277 us worst              |
 | dispersion after trim        | 20 e- rms        | 9.6 to 11.3 e-, 4 samples unsolved | not run                  |
 | untrimmed sigma / DAC step   | 5 LSB or less    | 2.0 to 2.5 LSB, 4 samples unsolved | not run                  |
 | power at tt                  | 60 uW            | 32.2 uW (26.9 uA)                 | 32.2 uW                   |
-| core phase margin (core alone) | 55 deg or more | 76.2 to 86.3 deg                  | 74.6 to 88.1 deg          |
-| leakage 60 to 120 pA (own row) | 150 e- or less | 10.0 e- worst (ff_hot)            | 8.4 e- worst              |
-| VSH against VREF at the operating point (own row) | 5 mV or less | 1.5 mV worst (ff_cold) | not run |
+| core phase margin (core alone) | 55 deg or more | 76.2 to 86.3 deg                  | 75.7 to 86.6 deg          |
+| leakage 60 to 120 pA (own row) | 150 e- or less | 10.0 e- worst (ff_hot)            | 9.1 e- worst              |
+| VSH against VREF at the operating point (own row) | 5 mV or less | 1.5 mV worst (ff_cold) | 1.5 mV worst |
 
 The untrimmed threshold spread is 76 to 92 e rms over the fixed-seed mismatch samples of each corner, and
 the DAC step is 33 to 34 e. Four of the 100 samples (three at ss_cold, one at ff_cold) stop at an
 operating point that no solver path reaches, so the dispersion and trim-range rows are not measured at
-those two corners and stand in `signoff/pending`; the figures above are over the samples that ran. The stretch goals (ENC of 90 e at tt, dispersion of 8 e) are not met. The
-peaking time has under 1 % of margin at both ff_cold and ss_cold (design notes, section 4.7).
+those two corners and stand in `signoff/pending`; the figures above are over the samples that ran. The
+stretch goals (ENC of 90 e at tt, dispersion of 8 e) are not met. The peaking time has under 1 % of
+margin at ss_cold (design notes, section 4.7).
 
 Not built yet, and listed in `signoff/pending`: the Verilog-A model and its agreement row, the
 threshold-scan S-curves and count-rate curve, the trim-search logic with its bench, reset test and flow,
@@ -87,9 +90,9 @@ section 5.
 ## CI cost
 
 A clean clone's `time bash .ci/run` with an empty HOME on the 8-core development machine took
-19.3 minutes of wall time and 122.4 core-minutes (121.5 user, 0.9 sys), of which the trim bench took
-about 97 (54 to 66 core-seconds a sample on average over the corners). On a 2-core machine this is
-about 62 minutes, within the 120-minute limit.
+17.7 minutes of wall time and 127.4 core-minutes (126.4 user, 1.0 sys), of which the trim bench took
+about 105 (52 to 72 core-seconds a sample on average over the corners). On a 2-core machine this is
+about 64 minutes, within the 120-minute limit.
 
 ## Use
 
@@ -111,7 +114,8 @@ which is the state of the channel in this cut; the CSA core's own configuration 
 
 The channel's simulations run with ngspice's options `noopiter` and `rshunt=1e12` (1 TOhm from every
 node). Without them the operating point failed at ss_cold and ff_cold with the extracted core, although
-the start-up transient reaches the same state; the shunt moves no figure by more than 0.5 %.
+the start-up transient reaches the same state. The shunt draws 0.3 pA from IN against the strip's
+60 pA; its effect on the other figures was not measured separately.
 
 ## Layout of the tree
 
