@@ -48,10 +48,8 @@ ITH_START     = 40e-9
 ITH_REFINE    = 3             # secant steps on the nominal THR, at most
 ITH_TOLERANCE = 0.1e-3        # THR against half the photon, V
 
-# ngspice's own settings, then longer gmin and source stepping; each path also names an
-# offset of the held supply, which stays 0 because a 1 uV offset rescued no failed sample
-SOLVER_PATHS  = (((), 0.0),
-                 (("option itl1=400 gminsteps=60 srcsteps=60",), 0.0))
+# ngspice's own settings, then longer gmin and source stepping
+SOLVER_PATHS  = ((), ("option itl1=400 gminsteps=60 srcsteps=60",))
 
 VECTORS = ["v(out)", "v(xdut.vsh)", "v(xdut.thr)", "v(inj)", "v(in)", "i(vbias)"]
 
@@ -190,19 +188,18 @@ class Session:
             raise MeasureError(f"{self.deck.name}: {error}") from None
         return text
 
-    def prepare(self, ith, code, levels, supply_offset=0.0):
+    def prepare(self, ith, code, levels):
         # reset drops every alter, so the supply is held again after it
         lines = [f"alterparam ith = {ith:.6e}", f"alterparam trim = {code}"]
         lines += [f"alterparam q{index} = {level:.3f}" for index, level in enumerate(levels, 1)]
-        supply = self.bench.vdd + supply_offset
-        lines += ["reset", f"alter @vdd[pwl] = [ 0 {supply:.9g} 1 {supply:.9g} ]"]
+        lines += ["reset", f"alter @vdd[pwl] = [ 0 {self.bench.vdd} 1 {self.bench.vdd} ]"]
         self.checked(lines)
 
     def operating_point(self, ith, code):
         # A point that gmin and source stepping cannot reach is tried again on the
         # other solver paths.
-        for attempt, (options, offset) in enumerate(SOLVER_PATHS, 1):
-            self.prepare(ith, code, [0.0] * PULSES, offset)
+        for attempt, options in enumerate(SOLVER_PATHS, 1):
+            self.prepare(ith, code, [0.0] * PULSES)
             try:
                 text = self.checked([*options, "op", "print v(xdut.thr) v(xdut.vsh)"])
                 break
@@ -227,9 +224,9 @@ class Session:
         tries = [(step, SOLVER_PATHS[0]) for step in steps] + [(steps[-1], path) for path in SOLVER_PATHS[1:]]
         index = 0
         while True:
-            step, (options, offset) = tries[index]
+            step, options = tries[index]
             wave.unlink(missing_ok=True)
-            self.prepare(ith, code, levels, offset)
+            self.prepare(ith, code, levels)
             try:
                 if options:
                     self.checked(list(options))
