@@ -48,29 +48,13 @@ LOG_FAILURES = re.compile(
 )
 
 
-def log_value(text, name):
+def logged_values(text, name):
+    # every value printed under name, each a finite number
     pattern = re.compile(r"^\s*" + re.escape(name) + r"\s*=\s*(\S+)", re.IGNORECASE | re.MULTILINE)
     found = pattern.findall(text)
     if not found:
         raise MeasureError(f"ngspice log holds no {name}")
-    if len(found) > 1:
-        raise MeasureError(f"ngspice log holds {name} {len(found)} times")
-    try:
-        value = float(found[0])
-    except ValueError:
-        raise MeasureError(f"ngspice log gives {name} as {found[0]!r}") from None
-    if not math.isfinite(value):
-        raise MeasureError(f"ngspice log gives {name} as {found[0]!r}")
-    return value
-
-
-def log_repeated(text, name):
-    # a value that ngspice may print more than once, always the same
-    pattern = re.compile(r"^\s*" + re.escape(name) + r"\s*=\s*(\S+)", re.IGNORECASE | re.MULTILINE)
-    found = pattern.findall(text)
-    if not found:
-        raise MeasureError(f"ngspice log holds no {name}")
-    values = set()
+    values = []
     for field in found:
         try:
             value = float(field)
@@ -78,7 +62,20 @@ def log_repeated(text, name):
             raise MeasureError(f"ngspice log gives {name} as {field!r}") from None
         if not math.isfinite(value):
             raise MeasureError(f"ngspice log gives {name} as {field!r}")
-        values.add(value)
+        values.append(value)
+    return values
+
+
+def log_value(text, name):
+    values = logged_values(text, name)
+    if len(values) > 1:
+        raise MeasureError(f"ngspice log holds {name} {len(values)} times")
+    return values[0]
+
+
+def log_repeated(text, name):
+    # a value that ngspice may print more than once, always the same
+    values = set(logged_values(text, name))
     if len(values) > 1:
         raise MeasureError(f"ngspice log gives {name} as {len(values)} different values")
     return values.pop()
