@@ -90,9 +90,11 @@ section 5.
 ## CI cost
 
 A clean clone's `time bash .ci/run` with an empty HOME on the 8-core development machine took
-17.7 minutes of wall time and 127.4 core-minutes (126.4 user, 1.0 sys), of which the trim bench took
-about 105 (52 to 72 core-seconds a sample on average over the corners). On a 2-core machine this is
-about 64 minutes, within the 120-minute limit.
+15.0 minutes of wall time and 106.7 core-minutes (105.8 user, 0.9 sys) in its last run, and 17.7
+minutes and 127.4 core-minutes in the run before it, on the same code but for two refactorings of the
+trim bench. The trim bench takes most of it (52 to 72 core-seconds a sample on average over the corners
+in the earlier run). On a 2-core machine the larger figure is about 64 minutes, within the 120-minute
+limit.
 
 ## Use
 
