@@ -5,7 +5,7 @@
 PYTHON  ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all sim setup layout test pytest signoff crossings tables clean
+.PHONY: all sim setup layout test pytest signoff crossings trains tables clean
 
 all: test
 
@@ -41,6 +41,10 @@ signoff:
 # each block's bench at the crossings of the ranges, outside CI
 crossings: setup layout
 	signoff run crossings/crossings.toml --out build/crossings
+
+# steady 200 kHz trains at the five corners, outside CI
+trains: setup layout
+	signoff run trains/trains.toml --out build/trains
 
 clean:
 	rm -rf build

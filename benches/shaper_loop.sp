@@ -12,9 +12,9 @@ RINJ    inj     0       50
 * the channel's blocks, with the feedback gates of the shaper on a node of their own
 XCSA    in      in      vcsa  irf   irf   vbl   vbpf  vbnf  vcn   vg3   su    vdd   vss  csa_core
 XSH     vcsa    vbl     vsh   vfb   vs    ibsh  vdd   vss                          shaper
-XSV     vsh     vref    vs    sul   sb    ibsh  vdd   vss                          servo
+XSV     vsh     vref    vlo   vs    sul   sb    ibsh  ibd   vdd   vss                    servo
 XDAC    ith     t0      t1    t2    t3    t4    thr   vref  vdd   vss              trimdac
-XDISC   vsh     thr     vref  out   ibd   vdd   vss                                disc
+XDISC   vsh     thr     vlo   vref  out   ibd   vdd   vss                          disc
 XBIAS   ibias   vbpf    vbnf  vcn   vg3   vbl   vbl   vref  ibsh  ibd   su    vdd   vss  bias
 
 * loop break: shorted at DC, open at AC

@@ -10,8 +10,8 @@ the circuit built from them was given to one more reviewer with only the
 specification, the plan and the netlists (N findings). Each finding below names
 the case that failed, its severity, the change made and the run that now covers
 it. Results of section 1 are from the first cut's ``make test``; results of
-sections 2 to 4 are from ``make test`` (``signoff run``) with the extracted CSA
-core, as this cut stands.
+sections 2 to 6 are from ``make test`` (``signoff run``) with the extracted CSA
+core, as this cut stands, unless a row names another run.
 
 1. Findings
 ===========
@@ -277,11 +277,14 @@ its own decks. Its findings and what was done with each:
      - A steady 200 kHz train pulls the baseline 17 mV below VREF after 2 ms
        at tt and 24 to 28 mV in steady state, so the threshold sits at 70 to
        87 % of the amplitude.
-     - Gate the servo while OUT is high plus a hold-off. A gate was drafted
-       and given to a fresh reviewer (section 5), whose findings stopped it,
-       so it is not built in this cut.
-     - a train of several servo time constants (not built)
-     - open (signoff/pending, rate_baseline)
+     - A hold in the servo (section 6): while VSH is above VLO, a quarter of
+       the threshold above VREF, the servo's output goes to a follower of VS.
+       The drafts of sections 5 and 6 were reviewed before this one was built.
+     - ratelong at five corners (``make trains``), a steady train with the
+       servo capacitor cut twentyfold
+     - 200 of 200 counted at five corners, and the threshold's height above
+       the valley moves by 1.7 to 11.4 % of the amplitude (own row of 15 %
+       at most) against 20 to 37 % without the hold (make trains)
    * - N2
      - serious
      - With an on-chip timer, VSH crossed THR slowly at ss_cold when the
@@ -373,3 +376,96 @@ findings below kept it out of this cut.
 
 The draft also stalled the time step at the first falling edge of OUT until its
 switch node carried 54 fF, as SU and SUL do.
+
+6. Review of the pulse hold
+===========================
+
+The hold of the baseline servo was drafted, simulated at five corners on a
+steady 200 kHz train, and given to one more fresh reviewer with the
+specification, the plan and the netlists. In that draft an analog comparator
+output steered the servo's output node VSI to VREF, and a starved inverter
+ended the hold. The reviewer ran its own decks (12 ngspice runs, schematic
+cells with the extracted core, no noise, no mismatch and no start-up run), and
+its findings below were fixed before the hold was built. The hold now steers
+VSI to a follower of VS, and one logic-level signal drives both the steering
+and the time-out.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 28 14 14
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+     - Result
+   * - H1
+     - serious
+     - The comparator's output had about 60 mV of swing per mV of input, and
+       the steering and the timer reset switched at different levels. At
+       ff_hot a baseline 14 to 23 mV above VLO held the servo off without
+       starting the timer, so a leakage step left THR 7 to 8 mV above the
+       baseline for 300 us.
+     - Two inverters make CR and HB at logic levels, and HB both ends the
+       hold and resets the timer.
+     - a servo-only deck with VSH held 20 mV above VLO, five corners
+     - the hold ends after 11 to 17 us at every corner (deck run by hand,
+       schematic)
+   * - H2
+     - serious
+     - The time-out was 2.6 to 3.9 us, because the starved timer inverter
+       tripped at 0.13 to 0.2 V, while one isolated pulse holds for 3.2 to
+       3.6 us.
+     - A plain inverter with 2 um devices, 3 nA into 0.1 pF.
+     - as H1
+     - 11 to 17 us; an isolated pulse takes the timer to 0.07 to 0.16 V
+   * - H3
+     - serious
+     - At ss_cold and ITH = 24.6 nA the operating point failed with the hold
+       and converged without it.
+     - None in the circuit. The train deck solves its operating point at the
+       first run's ITH and steps ITH during the run, and fails when its start
+       lies more than 30 mV from the first run's baseline.
+     - rate and trim at five corners (make test), ratelong
+     - the rate deck reached its operating point at tt, ss_cold, ff_cold and
+       ff_hot (signoff sim), and the train deck at five corners (make trains);
+       see the CI run for rate and trim
+   * - H4
+     - serious
+     - Each hold moved about C(VSI) x (VS - VREF) into VS, 0.02 to 0.08 fC a
+       pulse of either sign, and the comparator's offset was about 5.2 mV
+       sigma against a trip 7.8 to 11.4 mV above VREF.
+     - VSI goes to a follower of VS (pm in loops). The comparator's loads
+       are 8 um2 NMOS at low gm/ID.
+     - ratelong at five corners; a 12-pulse deck run by hand at tt, ss_cold
+       and ff_hot
+     - an isolated pulse moves -0.067 to -0.078 fC into VS against -0.41 to
+       -0.44 fC without the hold, and a pulse in the train about +0.01 fC
+   * - H5
+     - minor
+     - The hold started 0.33 us after VSH crossed VLO, after THR.
+     - The comparator's tail is now one disc unit (about 250 nA).
+     - the 12-pulse deck
+     - 0.19 to 0.20 us, about when VSH crosses THR; the servo's charge before
+       the hold is counted in H4's figure
+   * - H6
+     - minor
+     - Two instances were named XMTB.
+     - Renamed.
+     - reading
+     - done
+   * - H7
+     - minor
+     - The comments gave other currents than the devices carry.
+     - Comments now give the measured figures.
+     - pulse (power) at tt
+     - 32.9 uW at tt, 0.65 uW more than without the hold (signoff sim, pulse)
+   * - H8
+     - minor
+     - Noise near VLO toggles a comparator without hysteresis.
+     - No hysteresis. A toggle now moves no more than C(VSI) times the
+       follower's offset into VS, and holds the servo for a moment.
+     - not run: no transient with noise
+     - open; the noisy train on transistors is part of the model's work
+

@@ -6,7 +6,9 @@ at 200 kHz. The strip collects holes, so a photon makes the CSA output fall. A f
 amplifier with a replica-set continuous reset supplies the CR, a Gm-C integrator the RC, and a
 hysteretic discriminator fires while the shaper output is above a threshold that a 5-bit current DAC
 trims. A slow baseline servo holds the shaper's baseline on the threshold's own reference VREF, so
-leakage, offsets and the corner move nothing between baseline and threshold.
+leakage, offsets and the corner move nothing between baseline and threshold. The servo holds while a
+pulse keeps the shaper output above a quarter of the threshold, so a steady train of photons does not
+pull the baseline down.
 
 ```
             Cinj (bench)                                                        VREF
@@ -58,7 +60,7 @@ Power is held at tt only.
 | peak at 200 kHz              | within 10 %      | 5.3 % worst (ss_cold)             | 4.1 % worst               |
 | CSA phase margin             | 55 deg or more   | 79.0 deg worst (ss_cold)          | 78.5 deg worst            |
 | shaper loop phase margin     | 55 deg or more   | 72.6 deg worst (ff_cold)          | 72.5 deg worst            |
-| other loops (replica, hold, servo) | 55 deg or more | 85.1 deg worst               | 85.0 deg worst            |
+| other loops (replica, hold, servo, follower) | 55 deg or more | 85.1 deg worst               | 85.0 deg worst            |
 | start-up                     | 500 us or less   | 277 us worst (ff_cold)            | 277 us worst              |
 | dispersion after trim        | 20 e- rms        | 9.6 to 11.3 e-, 4 samples unsolved | not run                  |
 | untrimmed sigma / DAC step   | 5 LSB or less    | 2.0 to 2.5 LSB, 4 samples unsolved | not run                  |
@@ -66,6 +68,8 @@ Power is held at tt only.
 | core phase margin (core alone) | 55 deg or more | 76.2 to 86.3 deg                  | 75.7 to 86.6 deg          |
 | leakage 60 to 120 pA (own row) | 150 e- or less | 10.0 e- worst (ff_hot)            | 9.1 e- worst              |
 | VSH against VREF at the operating point (own row) | 5 mV or less | 1.5 mV worst (ff_cold) | 1.5 mV worst |
+| steady 200 kHz train, last 200 pulses (own row, `make trains`) | 200 counts | 200 at all five corners | not run |
+| threshold over pulse height, train against quiet (own row, `make trains`) | 15 % or less | 1.7 to 11.4 % (ss_hot) | not run |
 
 The untrimmed threshold spread is 76 to 92 e rms over the fixed-seed mismatch samples of each corner, and
 the DAC step is 33 to 34 e. Four of the 100 samples (three at ss_cold, one at ff_cold) stop at an
@@ -76,8 +80,7 @@ margin at ss_cold (design notes, section 4.7).
 
 Not built yet, and listed in `signoff/pending`: the Verilog-A model and its agreement row, the
 threshold-scan S-curves and count-rate curve, the trim-search logic with its bench, reset test and flow,
-the model's and the logic's planted faults, and the datasheet. One known fault is open there too: a
-steady 200 kHz train pulls the baseline below VREF over milliseconds (design review N1).
+the model's and the logic's planted faults, and the datasheet.
 
 Three planted faults are caught: an unconnected replica finger in the layout script (LVS), the shaper's
 feedback referred to VBL instead of the servo (leak_shift), and the servo's inputs swapped
@@ -85,7 +88,9 @@ feedback referred to VBL instead of the servo (leak_shift), and the servo's inpu
 
 The crossings of the ranges (slow devices with fast passives and the reverse, sf and fs at both ends of
 supply and temperature) are run by `make crossings`, outside CI. Their results are in the design notes,
-section 5.
+section 5. `make trains` runs a steady 200 kHz train of 1.2 ms at the five corners, also outside CI,
+because it takes about 12 core-minutes a corner; its results are in the design notes, section 6. The
+train rows above are from that run, made before the CI run of this cut, on the same circuit.
 
 ## CI cost
 
@@ -104,7 +109,8 @@ limit.
 | `make test` | installs the Python packages, draws the CSA core, runs pytest on the measurement code, then `signoff run` on each configuration in `signoff/` |
 
 `make tables` writes the gm/ID tables of `sizing/` into `build/gmid/`, `make layout` writes the CSA
-core's GDS into `build/layout/`, and `make crossings` runs the crossing corners. `.ci/run` installs
+core's GDS into `build/layout/`, `make crossings` runs the crossing corners, and `make trains` the
+steady trains. `.ci/run` installs
 make and runs `make test`.
 
 ## Sign-off
@@ -129,5 +135,6 @@ the start-up transient reaches the same state. The shunt draws 0.3 pA from IN ag
 | benches   | ngspice decks, the trim command bench and their fixtures                   |
 | signoff   | `channel.toml`, `csa_core.toml`, the locked limits files, `pending`        |
 | crossings | the configuration of the crossing corners, run outside CI                  |
+| trains    | the configuration of the steady trains, run outside CI                     |
 | tests     | pytest tests of the measurement code, and the planted faults               |
 | doc       | design review, design notes and the layout picture                         |
