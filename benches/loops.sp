@@ -34,6 +34,13 @@ LFOL    fo      fg      1g
 CFOL    fg      dfol    1
 VFOL    dfol    0       dc 0 ac 0
 
+
+* quiet state of the servo's hold
+* The hold's comparator and timer are logic with two states, and the operating
+* point failed at some corners unless it started from the quiet one (hold
+* released, timer reset), which is the state after start-up.
+.nodeset v(xsv.cr)=0 v(xsv.crb)={vdd} v(xsv.hb)={vdd} v(xsv.tm)=0 v(xsv.tob)={vdd} v(xsv.to)=0
+
 .control
 set num_threads=1
 

@@ -424,9 +424,11 @@ and the time-out.
      - serious
      - At ss_cold and ITH = 24.6 nA the operating point failed with the hold
        and converged without it.
-     - None in the circuit. The train deck solves its operating point at the
-       first run's ITH and steps ITH during the run, and fails when its start
-       lies more than 30 mV from the first run's baseline.
+     - None in the circuit. Every deck gives the hold's logic nodes a nodeset
+       at the quiet state (hold released, timer reset). The train deck also
+       solves its operating point at the first run's ITH, steps ITH during the
+       run, and fails when its start lies more than 30 mV from the first
+       run's baseline.
      - rate and trim at five corners (make test), ratelong
      - the rate deck reached its operating point at tt, ss_cold, ff_cold and
        ff_hot (signoff sim), and the train deck at five corners (make trains);
