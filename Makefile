@@ -5,7 +5,7 @@
 PYTHON  ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all sim setup layout test pytest signoff crossings trains tables clean
+.PHONY: all sim setup layout test pytest signoff crossings trains scurves countrate tables clean
 
 all: test
 
@@ -45,6 +45,17 @@ crossings: setup layout
 # steady 200 kHz trains at the five corners, outside CI
 trains: setup layout
 	signoff run trains/trains.toml --out build/trains
+
+# threshold scans on the model at tt, with noise sized from the noise bench
+scurves: setup layout
+	signoff sim signoff/channel.toml model --corner tt --out build/model/scurves_model
+	signoff sim signoff/channel.toml noise --corner tt --out build/model/scurves_noise
+	$(PYTHON) model/scurves.py build/model/scurves_model build/model/scurves_noise
+
+# count-rate curve of the model under Poisson arrivals at tt
+countrate: setup layout
+	signoff sim signoff/channel.toml model --corner tt --out build/model/countrate_model
+	$(PYTHON) model/countrate.py build/model/countrate_model
 
 clean:
 	rm -rf build

@@ -70,6 +70,7 @@ Power is held at tt only.
 | VSH against VREF at the operating point (own row) | 5 mV or less | 1.5 mV worst (ff_cold) | 1.5 mV worst |
 | steady 200 kHz train, last 200 pulses (own row, `make trains`) | 200 counts | 200 at all five corners | not run |
 | threshold over pulse height, train against quiet (own row, `make trains`) | 15 % or less | 1.7 to 11.4 % (ss_hot) | not run |
+| model peak at 8.047 keV against the transistors | within 5 % | 0.05 to 1.80 % (ff_hot), `signoff sim` | not run |
 
 The untrimmed threshold spread is 76 to 92 e rms over the fixed-seed mismatch samples of each corner, and
 the DAC step is 33 to 34 e. Four of the 100 samples (three at ss_cold, one at ff_cold) stop at an
@@ -78,13 +79,39 @@ those two corners and stand in `signoff/pending`; the figures above are over the
 stretch goals (ENC of 90 e at tt, dispersion of 8 e) are not met. The peaking time has under 1 % of
 margin at ss_cold (design notes, section 4.7).
 
-Not built yet, and listed in `signoff/pending`: the Verilog-A model and its agreement row, the
-threshold-scan S-curves and count-rate curve, the trim-search logic with its bench, reset test and flow,
-the model's and the logic's planted faults, and the datasheet.
+Not built yet, and listed in `signoff/pending`: the trim-search logic with its bench, reset test and flow,
+the logic's planted fault, and the datasheet.
 
 Three planted faults are caught: an unconnected replica finger in the layout script (LVS), the shaper's
 feedback referred to VBL instead of the servo (leak_shift), and the servo's inputs swapped
-(servo_balance).
+(servo_balance). A fourth draws the shaper's integrating capacitor at twice its length. It moves the
+model's tau2 from 0.54 to 0.87 us at tt, and the pulse bench with it misses the peaking row at tt,
+ss_cold and ss_hot (1.153, 1.405 and 1.325 us in `signoff sim` runs); it has not yet been through a CI run.
+
+## Model
+
+`model/sakstrip.va` is an event-free Verilog-A model of the channel for OpenVAF. Its input charge reaches
+the CSA through a rise pole, the CSA's reset is exponential in its swing (Mf in weak inversion) and its
+effective feedback capacitance falls slightly with the swing, the shaper is one pole whose feedback
+transconductor saturates as a tanh, and the discriminator is a tanh with its hysteresis fed back through
+a small pole. The model bench (`model/model_bench.py`) takes every parameter at each corner from
+transistor runs that are not the 8 keV pulse. These are a tenth of a photon on the channel (gain,
+both time constants, peaking time and baseline), half a photon (the CSA's peak alone, for the
+capacitance term), and a DC sweep of the CSA and shaper with the servo's output held (reset I-V and
+shaper transfer). It then compares the model's 8.047 keV peak with the transistors' and uses about 30
+core-seconds a corner.
+
+The model's curves at tt are made by `make scurves` and `make countrate` and are listed below.
+
+| Curve                          | Result                                                                  |
+|--------------------------------|-------------------------------------------------------------------------|
+| S-curve, 8.047 keV photons     | 50 % at 73.6 mV (2015 e), width 3.47 mV (95 e), 0.82 of the ENC of 115 e |
+| S-curve, no charge             | 50 % at 1.9 mV (52 e), width 4.29 mV (117 e)                            |
+| count rate, 10 kHz to 3 MHz    | paralyzable dead time 2.46 us, residual 1.3 % of the photon rate        |
+
+The noise is a seeded trrandom current into the input, scaled so that VSH carries the 4.26 mV rms of the
+noise bench's `.noise`. The photon S-curve's width is 0.82 of the ENC; its cause was not examined
+separately.
 
 The crossings of the ranges (slow devices with fast passives and the reverse, sf and fs at both ends of
 supply and temperature) are run by `make crossings`, outside CI. Their results are in the design notes,
@@ -107,6 +134,8 @@ limit.
 |-------------|-----------------------------------------------------------------------------------|
 | `make sim`  | the main job: the rate bench at tt, printing the count of 50 pulses                |
 | `make test` | installs the Python packages, draws the CSA core, runs pytest on the measurement code, then `signoff run` on each configuration in `signoff/` |
+| `make scurves` | threshold scans on the model at tt, writes `doc/scurves.png`                  |
+| `make countrate` | count-rate curve of the model under Poisson arrivals at tt, writes `doc/countrate.png` |
 
 `make tables` writes the gm/ID tables of `sizing/` into `build/gmid/`, `make layout` writes the CSA
 core's GDS into `build/layout/`, `make crossings` runs the crossing corners, and `make trains` the
@@ -136,5 +165,6 @@ the start-up transient reaches the same state. The shunt draws 0.3 pA from IN ag
 | signoff   | `channel.toml`, `csa_core.toml`, the locked limits files, `pending`        |
 | crossings | the configuration of the crossing corners, run outside CI                  |
 | trains    | the configuration of the steady trains, run outside CI                     |
-| tests     | pytest tests of the measurement code, and the planted faults               |
+| model     | the Verilog-A model, its bench, and the S-curve and count-rate scripts     |
+| tests     | pytest tests of the measurement code, their cases, and the planted faults  |
 | doc       | design review, design notes and the layout picture                         |
