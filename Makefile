@@ -5,7 +5,7 @@
 PYTHON  ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all sim setup layout test pytest signoff crossings trains scurves countrate tables clean
+.PHONY: all sim setup layout test pytest signoff crossings trains leakage scurves countrate tables clean
 
 all: test
 
@@ -42,9 +42,15 @@ signoff:
 crossings: setup layout
 	signoff run crossings/crossings.toml --out build/crossings
 
-# steady 200 kHz trains at the five corners, outside CI
+# steady 200 kHz trains and overrange recovery at the five corners, outside CI
 trains: setup layout
 	signoff run trains/trains.toml --out build/trains
+
+# 50 pulses at 200 kHz over the strip leakage, outside CI
+leakage: setup layout
+	signoff sim signoff/channel.toml rate --corner tt --at leak=0,60p,250p,350p,420p --out build/leakage/tt
+	signoff sim signoff/channel.toml rate --corner ss_cold --at leak=0,120p,250p --out build/leakage/ss_cold
+	signoff sim signoff/channel.toml rate --corner ff_hot --at leak=0,120p,250p --out build/leakage/ff_hot
 
 # threshold scans on the model at tt, with noise sized from the noise bench
 scurves: setup layout

@@ -1,0 +1,219 @@
+==========================
+Sakstripchannel datasheet
+==========================
+
+1. Description
+==============
+
+Sakstripchannel is one photon-counting readout channel for a silicon strip
+detector, in IHP SG13G2 with sg13_lv MOS at 1.2 V. It counts 8.047 keV
+Cu K-alpha photons (2235 electrons) at 200 kHz with an equivalent noise charge
+of 115 e rms at the typical corner, and draws 32.9 uW.
+
+The strip collects holes, so a photon makes the CSA output fall. A
+folded-cascode charge amplifier with a replica-set continuous reset makes the
+CR, and a Gm-C integrator of two multi-tanh triplets makes the RC, for a
+peaking time near 1 us. A hysteretic discriminator fires while the shaper
+output VSH is above the threshold THR, which ITH and a 5-bit trim DAC set on
+RTH above the reference VREF. A slow baseline servo holds VSH's baseline on
+VREF, so leakage, offsets and the corner move nothing between baseline and
+threshold, and it holds still while a pulse keeps VSH above a quarter of the
+threshold, so a steady train does not pull the baseline down.
+
+The block diagram is shown below.
+
+::
+
+              Cinj (bench)                                              VREF
+    CAL ---||---+                                                        |
+                |  +-------------+ VCSA +---------+ VSH      +---------+  |
+    strip ------+--| csa_core    |------| shaper  |----+-----| disc    |--+-- OUT
+    (1.2 pF,   IN  | M1, fold,   |      | Gm-C    |    |     | RTH,    |
+     60 pA)        | level shift,| VBL  |         |<-+ |     | hyst.   |
+                   | Cf, Mf, Mr  |----->+---------+  | |     +----^----+
+                   +------^------+                VS | | VLO      |
+                          |                   +------+-+--+   trimdac <- TRIM[4:0]
+    IBIAS, IRF, ITH --> bias (VBL, VG3, VREF) | servo, hold|      ^
+    SU, SUL, SB                               +------------+     ITH
+
+The pins are listed in the following table.
+
+=========  ===========  ==========================================================
+Pin        Kind         Function
+=========  ===========  ==========================================================
+VDD, VSS   supply       1.08 to 1.32 V
+IN         analog in    strip input, the CSA's input
+OUT        digital out  high while VSH is above THR
+IBIAS      current in   1.0 uA at 27 C, PTAT, sunk by the channel
+IRF        current in   1.2 nA at 27 C, rising as T squared, into the reset replica
+ITH        current in   global threshold current, 20 to 65 nA for half the 8 keV amplitude
+T0 to T4   digital in   trim code TRIM[4:0], offset binary, 16 is mid-scale, step ITH/18
+SU         digital in   high for the first 120 us after power-up
+SUL        digital in   high for the first 170 us after power-up
+SB         digital in   low for the first 270 us after power-up
+=========  ===========  ==========================================================
+
+2. Operating conditions
+=======================
+
+The channel is specified under the conditions below. The five corners of the
+tables combine them: tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -20 C, slow
+passives), ss_hot (ss, 1.08 V, 70 C, slow passives), ff_cold (ff, 1.32 V,
+-20 C, fast passives) and ff_hot (ff, 1.08 V, 70 C, fast passives).
+
+=======================  =====================================================
+Condition                Value
+=======================  =====================================================
+supply                   1.08 to 1.32 V
+temperature              -20 to 70 C
+strip                    1.2 pF, 60 pA of leakage
+photon                   8.047 keV, 2235 electrons (holes into IN)
+threshold                half the 8 keV amplitude above the baseline
+start-up                 SU, SUL and SB from the chip's sequencer, as in section 1
+=======================  =====================================================
+
+3. Specification
+================
+
+The table gives each row of the specification at the five corners. Every
+figure comes from ``make test`` (``signoff run signoff/channel.toml``) in the
+CI run named in the README, with the CSA core extracted from its drawn layout
+(capacitance only) and the other blocks as schematics. Rows held at one
+corner show n/a at the others. A mismatch row gives the sigma over its 20
+fixed-seed samples, and the logic and flow rows run once.
+
+.. include:: spec_table.rst
+
+The stretch goals (ENC of 90 e at tt, dispersion of 8 e after trim) are not
+met. The rows that the project adds are leak_shift (the threshold's distance
+from the baseline after the leakage steps from 60 to 120 pA) and
+servo_balance (VSH against VREF at the operating point).
+
+4. Main curves
+==============
+
+4.1 Pulse shapes
+----------------
+
+The shaper output for one 8.047 keV photon at the five corners is shown below
+(extracted core, ``make plots``).
+
+.. image:: pulses.png
+
+4.2 ENC against detector capacitance
+------------------------------------
+
+The ENC at tt against the strip's capacitance is shown below (``.noise``,
+extracted core, ``make plots``).
+
+.. image:: enc_cdet.png
+
+4.3 S-curves
+------------
+
+Threshold scans on the model at tt, with seeded noise sized so that VSH
+carries the 4.26 mV rms of the noise bench, are shown below (``make
+scurves``). The noise of a transient is an estimate from ``.noise``.
+
+.. image:: scurves.png
+
+The scans give the following figures.
+
+=====================  ==================  ===================  ==============
+Scan                   50 % point          Width (erfc sigma)   Against ENC
+=====================  ==================  ===================  ==============
+8.047 keV photons      73.6 mV (2015 e)    3.47 mV (95 e)       0.82
+no charge              1.9 mV (52 e)       4.29 mV (117 e)      1.02
+=====================  ==================  ===================  ==============
+
+The noise scan's width matches the ENC. The photon scan is narrower. A likely
+cause is that the discriminator answers to the largest value of signal and
+noise near the peak rather than to the value at the peaking time, which
+spreads less; this was not checked separately.
+
+4.4 Count rate
+--------------
+
+The count rate of the model under Poisson arrivals from 10 kHz to 3 MHz, with
+a fixed seed, is shown below with its fit to the paralyzable law
+m = n exp(-n tau) (``make countrate``). The fit gives a dead time of 2.46 us
+with a residual of 1.3 % of the photon rate.
+
+.. image:: countrate.png
+
+4.5 Drawn CSA core
+------------------
+
+The CSA core (M1 with its fold, cascodes and level shift, Mf with the replica
+Mr interdigitated under dummies, and Cf) measures 46.7 um by 59.9 um and
+passes DRC and LVS (``signoff run signoff/csa_core.toml``).
+
+.. image:: csa_core_layout.png
+
+5. Leakage, overrange and rate
+==============================
+
+The 50-pulse train at 200 kHz was run over the strip's leakage by ``make
+leakage`` (extracted core, ITH set for half the amplitude at each leakage).
+The counts are given below.
+
+===========  ========  ========  ========  ========  ========  ========
+Corner       0 pA      60 pA     120 pA    250 pA    350 pA    420 pA
+===========  ========  ========  ========  ========  ========  ========
+tt           50        50        LEAKTT120 50        50        1
+ss_cold      LEAKSC0   50        LEAKSC120 1         not run   not run
+ff_hot       50        50        LEAKFH120 50        not run   not run
+===========  ========  ========  ========  ========  ========  ========
+
+The channel counts every pulse from 0 to 350 pA at tt and from 0 to 250 pA at
+ff_hot. At ss_cold it misses from 250 pA, where the pulses grow to 103 mV and
+pile up, so the counted range there ends between 120 and 250 pA. At 420 pA at
+tt and above, the baseline leaves the servo's range. LEAKNOTE
+
+After a charge of fifty photons (111750 e) at tt the shaper output rises
+336 mV above its baseline, and the first photon counted after it is the one
+20 us later (``make trains``, overrange deck, photons every 5 us from 5 us
+after the charge).
+
+Under a steady 200 kHz train, once the servo has settled, the last 200 pulses
+are counted at every corner, and the threshold's height above the valley
+before each pulse moves by 1.7 to 11.4 % of the amplitude from the quiet
+channel (``make trains``, design notes, section 6).
+
+6. Power
+========
+
+The supply current at tt splits between the blocks as in the table below
+(``signoff sim signoff/channel.toml power --corner tt``, extracted core,
+idle). The references count their own currents, drawn from VDD.
+
+=========================  ===========
+Block                      Current
+=========================  ===========
+CSA core                   15.53 uA
+shaper                     1.55 uA
+servo with its hold        0.54 uA
+discriminator              1.62 uA
+trim DAC                   0.14 uA
+bias                       6.99 uA
+IBIAS, IRF and ITH         1.04 uA
+total                      27.41 uA, 32.9 uW
+=========================  ===========
+
+7. What was not run
+===================
+
+The following was not run, or was run only in part.
+
+- The dispersion and trim-range rows miss samples whose operating point
+  ngspice does not reach; the README names how many in the CI run.
+- Noise enters transients only as an estimate from ``.noise``; devices are
+  silent in a transient. The noisy 200 kHz train on transistors (``make
+  noisyrate``) is the only run with noise on the transistors. NOISYNOTE
+- The crossings of the ranges (``make crossings``) and the steady trains
+  (``make trains``) run outside CI, and the S-curves and count-rate curve run
+  on the model only.
+- The layout covers the CSA core alone. The other blocks are schematics with
+  estimated wire loads.
+- The trim-search logic's flow stops after detailed routing; its LVS is not
+  run, because the flow's own LVS target fails as installed.

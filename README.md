@@ -79,14 +79,13 @@ those two corners and stand in `signoff/pending`; the figures above are over the
 stretch goals (ENC of 90 e at tt, dispersion of 8 e) are not met. The peaking time has under 1 % of
 margin at ss_cold (design notes, section 4.7).
 
-Not built yet, and listed in `signoff/pending`: the trim-search logic with its bench, reset test and flow,
-the logic's planted fault, and the datasheet.
+The datasheet (`doc/datasheet.rst`) gives every row per corner, the main curves, the leakage range, the
+recovery after an overrange charge and the power of each block.
 
-Three planted faults are caught: an unconnected replica finger in the layout script (LVS), the shaper's
-feedback referred to VBL instead of the servo (leak_shift), and the servo's inputs swapped
-(servo_balance). A fourth draws the shaper's integrating capacitor at twice its length. It moves the
-model's tau2 from 0.54 to 0.87 us at tt, and the pulse bench with it misses the peaking row at tt,
-ss_cold and ss_hot (1.153, 1.405 and 1.325 us in `signoff sim` runs); it has not yet been through a CI run.
+Five planted faults are caught: an unconnected replica finger in the layout script (LVS), the shaper's
+feedback referred to VBL instead of the servo (leak_shift), the servo's inputs swapped (servo_balance),
+the shaper's integrating capacitor drawn at twice its length, which moves the model's tau2 from 0.54 to
+0.87 us at tt and fails the peaking row, and the trim search walking its bits LSB first (logic_bench).
 
 ## Model
 
@@ -113,6 +112,18 @@ The noise is a seeded trrandom current into the input, scaled so that VSH carrie
 noise bench's `.noise`. The photon S-curve's width is 0.82 of the ENC; its cause was not examined
 separately.
 
+## Trim search
+
+`logic/trim_search.sv` finds each channel's trim code by a binary search, MSB first. Each decision fires
+256 calibration pulses and compares the count of hits with 128, because one code moves the threshold by
+only 0.3 of the 115 e rms noise. It runs at 20 MHz with a calibration pulse every 5 us, synchronises the
+discriminator's output, and resets asynchronously to code 16. `logic/run_logic.py` runs its
+self-checking bench around a behavioural channel (step 34 e, ENC 115 e, fixed seed) and an Icarus reset
+test, and `logic/run_flow.py` takes it through the kit's stock OpenROAD flow to detailed routing, timed
+one corner at a time at the slow and fast corners with a 5 % derate.
+
+## Outside CI
+
 The crossings of the ranges (slow devices with fast passives and the reverse, sf and fs at both ends of
 supply and temperature) are run by `make crossings`, outside CI. Their results are in the design notes,
 section 5. `make trains` runs a steady 200 kHz train of 1.2 ms at the five corners, also outside CI,
@@ -135,6 +146,8 @@ limit.
 | `make sim`  | the main job: the rate bench at tt, printing the count of 50 pulses                |
 | `make test` | installs the Python packages, draws the CSA core, runs pytest on the measurement code, then `signoff run` on each configuration in `signoff/` |
 | `make scurves` | threshold scans on the model at tt, writes `doc/scurves.png`                  |
+| `make trains` | steady 200 kHz trains and the overrange recovery at the five corners          |
+| `make leakage` | the 50-pulse train over the strip leakage at tt, ss_cold and ff_hot           |
 | `make countrate` | count-rate curve of the model under Poisson arrivals at tt, writes `doc/countrate.png` |
 
 `make tables` writes the gm/ID tables of `sizing/` into `build/gmid/`, `make layout` writes the CSA
@@ -164,7 +177,8 @@ the start-up transient reaches the same state. The shunt draws 0.3 pA from IN ag
 | benches   | ngspice decks, the trim command bench and their fixtures                   |
 | signoff   | `channel.toml`, `csa_core.toml`, the locked limits files, `pending`        |
 | crossings | the configuration of the crossing corners, run outside CI                  |
-| trains    | the configuration of the steady trains, run outside CI                     |
+| trains    | the configuration of the steady trains and overrange run, outside CI       |
 | model     | the Verilog-A model, its bench, and the S-curve and count-rate scripts     |
+| logic     | the trim search, its bench, reset test and flow script                     |
 | tests     | pytest tests of the measurement code, their cases, and the planted faults  |
-| doc       | design review, design notes and the layout picture                         |
+| doc       | datasheet, design review, design notes, plots and their generators         |
