@@ -47,10 +47,11 @@ trains: setup layout
 	signoff run trains/trains.toml --out build/trains
 
 # 50 pulses at 200 kHz over the strip leakage, outside CI
+# A point that fails is printed and the sweep goes on, because the range is what is sought.
 leakage: setup layout
-	signoff sim signoff/channel.toml rate --corner tt --at leak=0,60p,250p,350p,420p --out build/leakage/tt
-	signoff sim signoff/channel.toml rate --corner ss_cold --at leak=0,120p,250p --out build/leakage/ss_cold
-	signoff sim signoff/channel.toml rate --corner ff_hot --at leak=0,120p,250p --out build/leakage/ff_hot
+	-signoff sim signoff/channel.toml rate --corner tt --at leak=0,120p,250p,350p,420p --out build/leakage/tt
+	-signoff sim signoff/channel.toml rate --corner ss_cold --at leak=0,30p,120p,250p --out build/leakage/ss_cold
+	-signoff sim signoff/channel.toml rate --corner ff_hot --at leak=0,120p,250p --out build/leakage/ff_hot
 
 # threshold scans on the model at tt, with noise sized from the noise bench
 scurves: setup layout

@@ -157,18 +157,21 @@ The 50-pulse train at 200 kHz was run over the strip's leakage by ``make
 leakage`` (extracted core, ITH set for half the amplitude at each leakage).
 The counts are given below.
 
-===========  ========  ========  ========  ========  ========  ========
-Corner       0 pA      60 pA     120 pA    250 pA    350 pA    420 pA
-===========  ========  ========  ========  ========  ========  ========
-tt           50        50        LEAKTT120 50        50        1
-ss_cold      LEAKSC0   50        LEAKSC120 1         not run   not run
-ff_hot       50        50        LEAKFH120 50        not run   not run
-===========  ========  ========  ========  ========  ========  ========
+=========  =========  ======  ======  ======  ======  ======  ======
+Corner     0 pA       30 pA   60 pA   120 pA  250 pA  350 pA  420 pA
+=========  =========  ======  ======  ======  ======  ======  ======
+tt         50         not run 50      50      50      50      1
+ss_cold    not solved 50      50      50      1       not run not run
+ff_hot     50         not run 50      50      50      not run not run
+=========  =========  ======  ======  ======  ======  ======  ======
 
-The channel counts every pulse from 0 to 350 pA at tt and from 0 to 250 pA at
-ff_hot. At ss_cold it misses from 250 pA, where the pulses grow to 103 mV and
-pile up, so the counted range there ends between 120 and 250 pA. At 420 pA at
-tt and above, the baseline leaves the servo's range. LEAKNOTE
+The 60 pA column is the CI run's count row. The channel counts every pulse
+from 0 to 350 pA at tt, from 0 to 250 pA at ff_hot and from 30 to 120 pA at
+ss_cold. At 250 pA at ss_cold and at 420 pA at tt the pulses grow to 100 to
+103 mV and pile up, and from 500 pA at tt the baseline leaves the servo's
+range. At ss_cold with no leakage ngspice did not reach the operating point
+and fell back to the state with the CSA off, so that point is not measured.
+At 30 pA there the pulses in the train stand 9.1 % above the isolated pulse.
 
 After a charge of fifty photons (111750 e) at tt the shaper output rises
 336 mV above its baseline, and the first photon counted after it is the one
