@@ -5,7 +5,7 @@
 PYTHON  ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all sim setup layout test pytest signoff crossings trains tables clean
+.PHONY: all sim setup layout test pytest signoff crossings trains noisyrate plots tables clean
 
 all: test
 
@@ -45,6 +45,20 @@ crossings: setup layout
 # steady 200 kHz trains at the five corners, outside CI
 trains: setup layout
 	signoff run trains/trains.toml --out build/trains
+
+# 50 pulses at 200 kHz with the channel's noise, tt and ss_hot, outside CI
+noisyrate: setup layout
+	signoff run noisy/noisy.toml -j 2 --out build/noisy
+
+# datasheet plots from the channel's pulse and noise benches
+# ENC above about 1.7 pF misses the 140 e row, so signoff sim fails on the
+# sweep by design. Its status is ignored, and enc_cdet.py fails instead when
+# any of the four settings has no value.
+plots: setup layout
+	signoff sim signoff/channel.toml pulse --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 2 --out build/plots/pulse
+	-signoff sim signoff/channel.toml noise --corner tt --at cdet=0.6p,1.2p,2.4p,3.6p -j 2 --out build/plots/enc_cdet
+	$(PYTHON) doc/plots/pulses.py build/plots/pulse doc/pulses.png
+	$(PYTHON) doc/plots/enc_cdet.py build/plots/enc_cdet doc/enc_cdet.png
 
 clean:
 	rm -rf build

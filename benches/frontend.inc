@@ -9,7 +9,8 @@
 * deck replaces it by a diode with its 2qI shot noise (leak_noise = 1).
 .param  leak_noise = 0
 .param  leak       = 60p
-CDET    in      0       1.2p
+.param  cdet       = 1.2p
+CDET    in      0       {cdet}
 IDET    vbias   in      {leak*(1 - leak_noise)}
 VBIAS   vbias   0       1.2
 

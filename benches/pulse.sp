@@ -17,6 +17,11 @@ let supply_dc = @vdd[dc]
 alter @vdd[pwl] = [ 0 $&supply_dc 1 $&supply_dc ]
 tran 0.1u 330u
 
+* shaper output for the datasheet's pulse plot
+set wr_singlescale
+set wr_vecnames
+wrdata pulse_vsh.txt v(xdut.vsh)
+
 * idle power, supply and reference currents
 meas tran idd_avg avg i(vdd) from=5u to=28u
 meas tran supply avg v(vdd) from=5u to=28u

@@ -466,6 +466,9 @@ and the time-out.
      - Noise near VLO toggles a comparator without hysteresis.
      - No hysteresis. A toggle now moves no more than C(VSI) times the
        follower's offset into VS, and holds the servo for a moment.
-     - not run: no transient with noise
-     - open; the noisy train on transistors is part of the model's work
+     - noisyrate at tt and ss_hot, three seeds (make noisyrate)
+     - toggles on noise alone twice in 450 us at ss_hot and never at tt, and
+       rises again on a pulse's tail 9 times (tt) and 6 times (ss_hot) in
+       150 pulses, with no miss or double count. The effect on the baseline
+       over the servo's 2 ms is not measured
 

@@ -70,6 +70,7 @@ Power is held at tt only.
 | VSH against VREF at the operating point (own row) | 5 mV or less | 1.5 mV worst (ff_cold) | 1.5 mV worst |
 | steady 200 kHz train, last 200 pulses (own row, `make trains`) | 200 counts | 200 at all five corners | not run |
 | threshold over pulse height, train against quiet (own row, `make trains`) | 15 % or less | 1.7 to 11.4 % (ss_hot) | not run |
+| 50 pulses at 200 kHz with the channel's noise (own rows, `make noisyrate`) | no miss, double or false count | none at tt and ss_hot, 3 seeds each | not run |
 
 The untrimmed threshold spread is 76 to 92 e rms over the fixed-seed mismatch samples of each corner, and
 the DAC step is 33 to 34 e. Four of the 100 samples (three at ss_cold, one at ff_cold) stop at an
@@ -91,6 +92,9 @@ supply and temperature) are run by `make crossings`, outside CI. Their results a
 section 5. `make trains` runs a steady 200 kHz train of 1.2 ms at the five corners, also outside CI,
 because it takes about 12 core-minutes a corner; its results are in the design notes, section 6. The
 train rows above are from that run, made before the CI run of this cut, on the same circuit.
+`make noisyrate` runs the 50 pulses at 200 kHz at tt and ss_hot with the channel's noise, sized from
+.noise, added at the input, also outside CI (about 18 minutes on two cores). Its results, and how often
+the servo's hold comparator toggles on noise, are in the design notes, section 7.
 
 ## CI cost
 
@@ -109,8 +113,12 @@ limit.
 | `make test` | installs the Python packages, draws the CSA core, runs pytest on the measurement code, then `signoff run` on each configuration in `signoff/` |
 
 `make tables` writes the gm/ID tables of `sizing/` into `build/gmid/`, `make layout` writes the CSA
-core's GDS into `build/layout/`, `make crossings` runs the crossing corners, and `make trains` the
-steady trains. `.ci/run` installs
+core's GDS into `build/layout/`, `make crossings` runs the crossing corners, `make trains` the
+steady trains, and `make noisyrate` the noisy 50-pulse train. `make plots` draws the datasheet plots
+`doc/pulses.png` (VSH for one 8.047 keV photon at the five corners, from the pulse bench) and
+`doc/enc_cdet.png` (ENC at tt against the detector capacitance, from the noise bench with CDET swept
+from 0.6 to 3.6 pF), both from `signoff sim` runs with the extracted CSA core and the other blocks as
+schematics. `.ci/run` installs
 make and runs `make test`.
 
 ## Sign-off
@@ -136,5 +144,6 @@ the start-up transient reaches the same state. The shunt draws 0.3 pA from IN ag
 | signoff   | `channel.toml`, `csa_core.toml`, the locked limits files, `pending`        |
 | crossings | the configuration of the crossing corners, run outside CI                  |
 | trains    | the configuration of the steady trains, run outside CI                     |
+| noisy     | the configuration of the noisy 50-pulse train, run outside CI              |
 | tests     | pytest tests of the measurement code, and the planted faults               |
-| doc       | design review, design notes and the layout picture                         |
+| doc       | design review, design notes, the layout picture, and the plots with their scripts |
