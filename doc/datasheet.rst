@@ -212,7 +212,10 @@ The following was not run, or was run only in part.
   ngspice does not reach; the README names how many in the CI run.
 - Noise enters transients only as an estimate from ``.noise``; devices are
   silent in a transient. The noisy 200 kHz train on transistors (``make
-  noisyrate``) is the only run with noise on the transistors. NOISYNOTE
+  noisyrate``) is the only run with noise on the transistors. With noise from
+  ``.noise`` added at the input, three seeds at tt and at ss_hot counted 50
+  of 50 with no double or false count; 150 pulses bound the chance of a
+  double count only below about 2 % a pulse (design notes, section 7).
 - The crossings of the ranges (``make crossings``) and the steady trains
   (``make trains``) run outside CI, and the S-curves and count-rate curve run
   on the model only.
