@@ -23,9 +23,3 @@ XDUT    in      out     ibias irf ith t0 t1 t2 t3 t4 su sul sb vdd vss  channel
 XCNTP   cnt     out     vdd   vdd  sg13_lv_pmos w=0.6u l=0.13u
 XCNTN   cnt     out     vss   vss  sg13_lv_nmos w=0.3u l=0.13u
 CCNT    cnt     0       5f
-
-* quiet state of the servo's hold
-* The hold's comparator and timer are logic with two states, and the operating
-* point failed at some corners unless it started from the quiet one (hold
-* released, timer reset), which is the state after start-up.
-.nodeset v(xdut.xsv.cr)=0 v(xdut.xsv.crb)={vdd} v(xdut.xsv.hb)={vdd} v(xdut.xsv.tm)=0 v(xdut.xsv.tob)={vdd} v(xdut.xsv.to)=0

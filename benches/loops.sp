@@ -12,9 +12,9 @@ RINJ    inj     0       50
 * the channel's blocks, each loop with a node of its own at its break
 XCSA    in      in      vcsa  irf   hg    vbl   vbpf  vbnf  vcn   vg3   su    vdd   vss  csa_core
 XSH     vcsa    vbl     vsh   vsh   vsi   ibsh  vdd   vss                          shaper
-XSV     vsh     vref    vlo   vso   sul   sb    ibsh  ibd   vdd   vss                    servo
+XSV     vsh     vref    vso   sul   sb    ibsh  vdd   vss                          servo
 XDAC    ith     t0      t1    t2    t3    t4    thr   vref  vdd   vss              trimdac
-XDISC   vsh     thr     vlo   vref  out   ibd   vdd   vss                          disc
+XDISC   vsh     thr     vref  out   ibd   vdd   vss                                disc
 XBIAS   ibias   vbpf    vbnf  vcn   vg3   vbl   vblg  vref  ibsh  ibd   su    vdd   vss  bias
 
 * loop breaks: shorted at DC, open at AC
@@ -27,19 +27,6 @@ VHOLD   dhold   0       dc 0 ac 0
 LSERVO  vso     vsi     1g
 CSERVO  vsi     dservo  1
 VSERVO  dservo  0       dc 0 ac 0
-
-* a copy of the servo's follower of VS, with its loop broken
-XFOLB   vso     fo      fg    ibd   vdd   vss                                      servo_follower
-LFOL    fo      fg      1g
-CFOL    fg      dfol    1
-VFOL    dfol    0       dc 0 ac 0
-
-
-* quiet state of the servo's hold
-* The hold's comparator and timer are logic with two states, and the operating
-* point failed at some corners unless it started from the quiet one (hold
-* released, timer reset), which is the state after start-up.
-.nodeset v(xsv.cr)=0 v(xsv.crb)={vdd} v(xsv.hb)={vdd} v(xsv.tm)=0 v(xsv.tob)={vdd} v(xsv.to)=0
 
 .control
 set num_threads=1
@@ -84,19 +71,5 @@ let pm_deg = 180 + phase_c
 let servo_tau_ms = 1e3/(2*pi*fc_hz)
 echo "pm_deg = $&pm_deg"
 echo "servo_tau_ms = $&servo_tau_ms"
-
-* follower of VS, unity feedback on 54 fF
-alter @vservo[acmag] = 0
-alter @vfol[acmag] = 1
-ac dec 20 10 1g
-let loop = -v(fo)/v(fg)
-let loop_db = db(loop)
-let loop_deg = 180/pi*cph(loop)
-meas ac fc_hz when loop_db=0 cross=last
-meas ac phase_c find loop_deg at=fc_hz
-let pm_deg = 180 + phase_c
-let follower_fc_khz = fc_hz/1e3
-echo "pm_deg = $&pm_deg"
-echo "follower_fc_khz = $&follower_fc_khz"
 .endc
 .end

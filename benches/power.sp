@@ -17,13 +17,10 @@ VMDISC  vdd     vdd_disc   0
 VMBIAS  vdd     vdd_bias   0
 XCSA    in      in      vcsa  irf   irf   vbl   vbpf  vbnf  vcn   vg3   su    vdd_csa  vss  csa_core
 XSH     vcsa    vbl     vsh   vsh   vs    ibsh  vdd_sh   vss                            shaper
-XSV     vsh     vref    vlo   vs    sul   sb    ibsh  ibd   vdd_sv   vss                servo
+XSV     vsh     vref    vs    sul   sb    ibsh  vdd_sv   vss                            servo
 XDAC    ith     t0      t1    t2    t3    t4    thr   vref  vdd_dac  vss                trimdac
-XDISC   vsh     thr     vlo   vref  out   ibd   vdd_disc vss                            disc
+XDISC   vsh     thr     vref  out   ibd   vdd_disc vss                                  disc
 XBIAS   ibias   vbpf    vbnf  vcn   vg3   vbl   vbl   vref  ibsh  ibd   su    vdd_bias vss  bias
-
-* quiet state of the servo's hold, as in the other decks
-.nodeset v(xsv.cr)=0 v(xsv.crb)={vdd} v(xsv.hb)={vdd} v(xsv.tm)=0 v(xsv.tob)={vdd} v(xsv.to)=0
 
 .control
 set num_threads=1

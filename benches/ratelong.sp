@@ -8,7 +8,7 @@
 VINJ    injs    0       pwl(0 0 20u 0 20.01u {vstep})
 IPH     vbias   in      pulse(0 {qpulse/10n} {train_start} 1n 1n 9n 5u)
 
-.save v(xdut.vsh) v(xdut.thr) v(xdut.vref) v(xdut.vlo) v(out) v(vdd) v(xdut.vs)
+.save v(xdut.vsh) v(xdut.thr) v(xdut.vref) v(out) v(vdd) v(xdut.vs)
 .control
 set num_threads=1
 let supply_dc = @vdd[dc]

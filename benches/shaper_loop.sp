@@ -12,22 +12,15 @@ RINJ    inj     0       50
 * the channel's blocks, with the feedback gates of the shaper on a node of their own
 XCSA    in      in      vcsa  irf   irf   vbl   vbpf  vbnf  vcn   vg3   su    vdd   vss  csa_core
 XSH     vcsa    vbl     vsh   vfb   vs    ibsh  vdd   vss                          shaper
-XSV     vsh     vref    vlo   vs    sul   sb    ibsh  ibd   vdd   vss                    servo
+XSV     vsh     vref    vs    sul   sb    ibsh  vdd   vss                          servo
 XDAC    ith     t0      t1    t2    t3    t4    thr   vref  vdd   vss              trimdac
-XDISC   vsh     thr     vlo   vref  out   ibd   vdd   vss                          disc
+XDISC   vsh     thr     vref  out   ibd   vdd   vss                                disc
 XBIAS   ibias   vbpf    vbnf  vcn   vg3   vbl   vbl   vref  ibsh  ibd   su    vdd   vss  bias
 
 * loop break: shorted at DC, open at AC
 LBREAK  vsh     vfb     1g
 CBREAK  vfb     drive   1
 VDRIVE  drive   0       dc 0 ac 1
-
-
-* quiet state of the servo's hold
-* The hold's comparator and timer are logic with two states, and the operating
-* point failed at some corners unless it started from the quiet one (hold
-* released, timer reset), which is the state after start-up.
-.nodeset v(xsv.cr)=0 v(xsv.crb)={vdd} v(xsv.hb)={vdd} v(xsv.tm)=0 v(xsv.tob)={vdd} v(xsv.to)=0
 
 .control
 set num_threads=1

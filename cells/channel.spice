@@ -8,11 +8,11 @@ XCSA   IN   IN   VCSA IRF  IRF  VBL  VBPF VBNF VCN  VG3  SU   VDD VSS  csa_core
 
 * shaper and baseline servo
 XSH    VCSA VBL  VSH  VSH  VS   IBSH VDD  VSS                      shaper
-XSV    VSH  VREF VLO  VS   SUL  SB   IBSH IBD  VDD  VSS            servo
+XSV    VSH  VREF VS   SUL  SB   IBSH VDD  VSS                      servo
 
 * threshold and discriminator
 XDAC   ITH  T0   T1   T2   T3   T4   THR  VREF VDD  VSS            trimdac
-XDISC  VSH  THR  VLO  VREF OUT  IBD  VDD  VSS                      disc
+XDISC  VSH  THR  VREF OUT  IBD  VDD  VSS                           disc
 
 * bias
 XBIAS  IBIAS VBPF VBNF VCN VG3 VBL VBL VREF IBSH IBD SU VDD VSS      bias

@@ -2,12 +2,10 @@
 * disc.spice  hysteretic threshold discriminator with RTH
 * ==============================================================================
 
-.subckt disc VSH THR VLO VREF OUT IBD VDD VSS
+.subckt disc VSH THR VREF OUT IBD VDD VSS
 
 * threshold resistor
-XRTH1   THR   VLO   VSS   rhigh         w=1u    l=213u               $ 420 kOhm in all at res_typ and 27 C, wide for matching
-XRTH2   VLO   VREF  VSS   rhigh         w=1u    l=71u                $ a quarter, VLO for the servo's hold
-XCLO    VLO   VREF  cap_cmim      w=14u   l=14u                      $ 0.3 pF against the hold comparator's kick
+XRTH    THR   VREF  VSS   rhigh         w=1u    l=284u               $ 420 kOhm at res_typ and 27 C, wide for matching
 
 * The input pair kicks THR through its gate-drain capacitance on every edge, so
 * THR is bypassed to VREF. About 0.8 mV of kick remains at 0.1 mV/ns.
