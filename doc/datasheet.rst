@@ -8,7 +8,7 @@ Sakstripchannel datasheet
 Sakstripchannel is one photon-counting readout channel for a silicon strip
 detector, in IHP SG13G2 with sg13_lv MOS at 1.2 V. It counts 8.047 keV
 Cu K-alpha photons (2235 electrons) at 200 kHz with an equivalent noise charge
-of 115 e rms at the typical corner, and draws 32.9 uW.
+of 115 e rms at the typical corner, and draws 32.2 uW.
 
 The strip collects holes, so a photon makes the CSA output fall. A
 folded-cascode charge amplifier with a replica-set continuous reset makes the
@@ -17,8 +17,8 @@ peaking time near 1 us. A hysteretic discriminator fires while the shaper
 output VSH is above the threshold THR, which ITH and a 5-bit trim DAC set on
 RTH above the reference VREF. A slow baseline servo holds VSH's baseline on
 VREF, so leakage, offsets and the corner move nothing between baseline and
-threshold, and it holds still while a pulse keeps VSH above a quarter of the
-threshold, so a steady train does not pull the baseline down.
+threshold. Under a steady train the servo also sees the pulses, and the
+baseline moves down (section 5).
 
 The block diagram is shown below.
 
@@ -31,9 +31,9 @@ The block diagram is shown below.
     (1.2 pF,   IN  | M1, fold,   |      | Gm-C    |    |     | RTH,    |
      60 pA)        | level shift,| VBL  |         |<-+ |     | hyst.   |
                    | Cf, Mf, Mr  |----->+---------+  | |     +----^----+
-                   +------^------+                VS | | VLO      |
+                   +------^------+                VS | |          |
                           |                   +------+-+--+   trimdac <- TRIM[4:0]
-    IBIAS, IRF, ITH --> bias (VBL, VG3, VREF) | servo, hold|      ^
+    IBIAS, IRF, ITH --> bias (VBL, VG3, VREF) | servo      |      ^
     SU, SUL, SB                               +------------+     ITH
 
 The pins are listed in the following table.
@@ -178,10 +178,12 @@ After a charge of fifty photons (111750 e) at tt the shaper output rises
 20 us later (``make trains``, overrange deck, photons every 5 us from 5 us
 after the charge).
 
-Under a steady 200 kHz train, once the servo has settled, the last 200 pulses
-are counted at every corner, and the threshold's height above the valley
-before each pulse moves by 1.7 to 11.4 % of the amplitude from the quiet
-channel (``make trains``, design notes, section 6).
+Under a steady 200 kHz train the servo sees the unipolar pulses and pulls the
+baseline 24 to 28 mV below VREF within a few milliseconds, so the threshold
+moves by 20 to 37 % of the amplitude towards the pulse height (design review,
+N1, from the reviewer's runs). The 50-pulse rows do not see it. This is an open
+fault; a hold of the servo during pulses brought it to 1.7 to 11.4 % but was
+not built (design notes, section 4.11).
 
 6. Power
 ========
@@ -195,12 +197,12 @@ Block                      Current
 =========================  ===========
 CSA core                   15.53 uA
 shaper                     1.55 uA
-servo with its hold        0.54 uA
+servo                      0.67 nA
 discriminator              1.62 uA
 trim DAC                   0.14 uA
 bias                       6.99 uA
 IBIAS, IRF and ITH         1.04 uA
-total                      27.41 uA, 32.9 uW
+total                      26.87 uA, 32.2 uW
 =========================  ===========
 
 7. What was not run
@@ -214,8 +216,10 @@ The following was not run, or was run only in part.
   silent in a transient. The noisy 200 kHz train on transistors (``make
   noisyrate``) is the only run with noise on the transistors. With noise from
   ``.noise`` added at the input, three seeds at tt and at ss_hot counted 50
-  of 50 with no double or false count; 150 pulses bound the chance of a
-  double count only below about 2 % a pulse (design notes, section 7).
+  of 50 with no double or false count, on the circuit of the hold that was
+  not built; 150 pulses bound the chance of a double count only below about
+  2 % a pulse (design notes, section 7). That run has not been repeated on
+  the built circuit.
 - The crossings of the ranges (``make crossings``) and the steady trains
   (``make trains``) run outside CI, and the S-curves and count-rate curve run
   on the model only.

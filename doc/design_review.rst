@@ -277,14 +277,13 @@ its own decks. Its findings and what was done with each:
      - A steady 200 kHz train pulls the baseline 17 mV below VREF after 2 ms
        at tt and 24 to 28 mV in steady state, so the threshold sits at 70 to
        87 % of the amplitude.
-     - A hold in the servo (section 6): while VSH is above VLO, a quarter of
-       the threshold above VREF, the servo's output goes to a follower of VS.
-       The drafts of sections 5 and 6 were reviewed before this one was built.
+     - Three holds of the servo during pulses were drafted (design notes,
+       section 4.11). The third met the steady-train row but left operating
+       points unreached and CI over its budget, so none is built.
      - ratelong at five corners (``make trains``), a steady train with the
        servo capacitor cut twentyfold
-     - 200 of 200 counted at five corners, and the threshold's height above
-       the valley moves by 1.7 to 11.4 % of the amplitude (own row of 15 %
-       at most) against 20 to 37 % without the hold (make trains)
+     - open (signoff/pending, rate_baseline); 1.7 to 11.4 % of the amplitude
+       with the third attempt, against the row's 15 %
    * - N2
      - serious
      - With an on-chip timer, VSH crossed THR slowly at ss_cold when the
@@ -386,9 +385,12 @@ specification, the plan and the netlists. In that draft an analog comparator
 output steered the servo's output node VSI to VREF, and a starved inverter
 ended the hold. The reviewer ran its own decks (12 ngspice runs, schematic
 cells with the extracted core, no noise, no mismatch and no start-up run), and
-its findings below were fixed before the hold was built. The hold now steers
-VSI to a follower of VS, and one logic-level signal drives both the steering
-and the time-out.
+its findings below were fixed in a third attempt, which steered VSI to a
+follower of VS with one logic-level signal for the steering and the time-out.
+That attempt was simulated in full and then taken out again, because the
+operating point was no longer reached in the loops deck and the trim bench at
+ss_cold (design notes, section 4.11). The results below are from that
+attempt's circuit, which is not built.
 
 .. list-table::
    :header-rows: 1
@@ -424,15 +426,12 @@ and the time-out.
      - serious
      - At ss_cold and ITH = 24.6 nA the operating point failed with the hold
        and converged without it.
-     - None in the circuit. Every deck gives the hold's logic nodes a nodeset
-       at the quiet state (hold released, timer reset). The train deck also
-       solves its operating point at the first run's ITH, steps ITH during the
-       run, and fails when its start lies more than 30 mV from the first
-       run's baseline.
-     - rate and trim at five corners (make test), ratelong
-     - the rate deck reached its operating point at tt, ss_cold, ff_cold and
-       ff_hot (signoff sim), and the train deck at five corners (make trains);
-       see the CI run for rate and trim
+     - Nodesets on the hold's logic nodes at the quiet state, and a train
+       deck that solves its operating point at the first run's ITH and steps
+       ITH during the run.
+     - rate, loops and trim at five corners (CI run with the third attempt)
+     - not mended: the loops deck failed at ss_cold and every trim sample at
+       ss_cold stopped, so the hold was taken out (design notes, 4.11)
    * - H4
      - serious
      - Each hold moved about C(VSI) x (VS - VREF) into VS, 0.02 to 0.08 fC a

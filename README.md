@@ -6,9 +6,8 @@ at 200 kHz. The strip collects holes, so a photon makes the CSA output fall. A f
 amplifier with a replica-set continuous reset supplies the CR, a Gm-C integrator the RC, and a
 hysteretic discriminator fires while the shaper output is above a threshold that a 5-bit current DAC
 trims. A slow baseline servo holds the shaper's baseline on the threshold's own reference VREF, so
-leakage, offsets and the corner move nothing between baseline and threshold. The servo holds while a
-pulse keeps the shaper output above a quarter of the threshold, so a steady train of photons does not
-pull the baseline down.
+leakage, offsets and the corner move nothing between baseline and threshold. A steady 200 kHz train still
+pulls the baseline below VREF, which is open (see below).
 
 ```
             Cinj (bench)                                                        VREF
@@ -60,7 +59,7 @@ Power is held at tt only.
 | peak at 200 kHz              | within 10 %      | 5.3 % worst (ss_cold)             | 4.1 % worst               |
 | CSA phase margin             | 55 deg or more   | 79.0 deg worst (ss_cold)          | 78.5 deg worst            |
 | shaper loop phase margin     | 55 deg or more   | 72.6 deg worst (ff_cold)          | 72.5 deg worst            |
-| other loops (replica, hold, servo, follower) | 55 deg or more | 85.1 deg worst               | 85.0 deg worst            |
+| other loops (replica, hold, servo) | 55 deg or more | 85.1 deg worst               | 85.0 deg worst            |
 | start-up                     | 500 us or less   | 277 us worst (ff_cold)            | 277 us worst              |
 | dispersion after trim        | 20 e- rms        | 9.6 to 11.3 e-, 4 samples unsolved | not run                  |
 | untrimmed sigma / DAC step   | 5 LSB or less    | 2.0 to 2.5 LSB, 4 samples unsolved | not run                  |
@@ -68,10 +67,10 @@ Power is held at tt only.
 | core phase margin (core alone) | 55 deg or more | 76.2 to 86.3 deg                  | 75.7 to 86.6 deg          |
 | leakage 60 to 120 pA (own row) | 150 e- or less | 10.0 e- worst (ff_hot)            | 9.1 e- worst              |
 | VSH against VREF at the operating point (own row) | 5 mV or less | 1.5 mV worst (ff_cold) | 1.5 mV worst |
-| steady 200 kHz train, last 200 pulses (own row, `make trains`) | 200 counts | 200 at all five corners | not run |
-| threshold over pulse height, train against quiet (own row, `make trains`) | 15 % or less | 1.7 to 11.4 % (ss_hot) | not run |
+| steady 200 kHz train, last 200 pulses (own row, `make trains`) | 200 counts | not rerun on this circuit; 200 at all five corners with the third attempt's hold | not run |
+| threshold over pulse height, train against quiet (own row, `make trains`) | 15 % or less | 20 to 37 % from the baseline's 24 to 28 mV (design review, N1), not met; 1.7 to 11.4 % with the third attempt's hold | not run |
 | model peak at 8.047 keV against the transistors | within 5 % | 0.05 to 1.80 % (ff_hot), `signoff sim` | not run |
-| 50 pulses at 200 kHz with the channel's noise (own rows, `make noisyrate`) | no miss, double or false count | none at tt and ss_hot, 3 seeds each | not run |
+| 50 pulses at 200 kHz with the channel's noise (own rows, `make noisyrate`) | no miss, double or false count | none at tt and ss_hot, 3 seeds each, on the third attempt's circuit | not run |
 
 The untrimmed threshold spread is 76 to 92 e rms over the fixed-seed mismatch samples of each corner, and
 the DAC step is 33 to 34 e. Four of the 100 samples (three at ss_cold, one at ff_cold) stop at an
@@ -128,11 +127,19 @@ one corner at a time at the slow and fast corners with a 5 % derate.
 The crossings of the ranges (slow devices with fast passives and the reverse, sf and fs at both ends of
 supply and temperature) are run by `make crossings`, outside CI. Their results are in the design notes,
 section 5. `make trains` runs a steady 200 kHz train of 1.2 ms at the five corners, also outside CI,
-because it takes about 12 core-minutes a corner; its results are in the design notes, section 6. The
-train rows above are from that run, made before the CI run of this cut, on the same circuit.
-`make noisyrate` runs the 50 pulses at 200 kHz at tt and ss_hot with the channel's noise, sized from
-.noise, added at the input, also outside CI (about 18 minutes on two cores). Its results, and how often
-the servo's hold comparator toggles on noise, are in the design notes, section 7.
+because it takes about 12 core-minutes a corner. `make noisyrate` runs the 50 pulses at 200 kHz at tt
+and ss_hot with the channel's noise, sized from .noise, added at the input (about 18 minutes on two
+cores).
+
+A steady train pulls the baseline 24 to 28 mV below VREF, so the threshold moves by 20 to 37 % of the
+amplitude (design review, N1). Three holds of the servo during pulses were tried (design notes,
+section 4.11). The third, which steered the servo's output to a follower of VS while a pulse held the
+shaper output above a quarter of the threshold, met the steady-train row at the five corners, but the
+operating point was then no longer reached in the loops deck and in every trim sample at ss_cold, and
+CI took 172 core-minutes. The circuit was therefore returned to its form without the hold, and the
+fault stands in `signoff/pending`. The train and noisy-train results in the design notes, sections 6
+and 7, are from the third attempt's circuit; `make noisyrate` reads that circuit's hold comparator and
+does not run on this one.
 
 ## CI cost
 
