@@ -84,6 +84,21 @@ fixed-seed samples, and the logic and flow rows run once.
 
 .. include:: spec_table.rst
 
+The dispersion and trim-range rows are not judged, because 3 samples at
+ss_cold and 1 at ff_cold stop at an operating point that ngspice does not
+reach. Over the samples that ran, the CI run's trim logs give the population
+sigmas below.
+
+=========  =======  ===========  =============  ==============  ==============
+Corner     Samples  Untrimmed    Untrimmed      After trim      DAC step
+=========  =======  ===========  =============  ==============  ==============
+tt         20       73.9 e       2.04 LSB       11.0 e          32.0 to 35.5 e
+ss_cold    17       89.0 e       2.45 LSB       9.7 e           31.3 to 35.3 e
+ss_hot     20       84.8 e       2.39 LSB       11.0 e          31.7 to 34.6 e
+ff_cold    19       75.6 e       1.94 LSB       10.2 e          32.4 to 36.8 e
+ff_hot     20       80.4 e       2.17 LSB       9.4 e           32.2 to 35.5 e
+=========  =======  ===========  =============  ==============  ==============
+
 The stretch goals (ENC of 90 e at tt, dispersion of 8 e after trim) are not
 met. The rows that the project adds are leak_shift (the threshold's distance
 from the baseline after the leakage steps from 60 to 120 pA) and
@@ -157,24 +172,23 @@ The 50-pulse train at 200 kHz was run over the strip's leakage by ``make
 leakage`` (extracted core, ITH set for half the amplitude at each leakage).
 The counts are given below.
 
-=========  =========  ======  ======  ======  ======  ======  ======
-Corner     0 pA       30 pA   60 pA   120 pA  250 pA  350 pA  420 pA
-=========  =========  ======  ======  ======  ======  ======  ======
-tt         50         not run 50      50      50      50      1
-ss_cold    not solved 50      50      50      1       not run not run
-ff_hot     50         not run 50      50      50      not run not run
-=========  =========  ======  ======  ======  ======  ======  ======
+=========  ======  ======  ======  ======  ======  ======  ======
+Corner     0 pA    30 pA   60 pA   120 pA  250 pA  350 pA  420 pA
+=========  ======  ======  ======  ======  ======  ======  ======
+tt         50      not run 50      50      50      50      1
+ss_cold    50      50      50      50      1       not run not run
+ff_hot     50      not run 50      50      50      not run not run
+=========  ======  ======  ======  ======  ======  ======  ======
 
 The 60 pA column is the CI run's count row. The channel counts every pulse
-from 0 to 350 pA at tt, from 0 to 250 pA at ff_hot and from 30 to 120 pA at
-ss_cold. At 250 pA at ss_cold and at 420 pA at tt the pulses grow to 100 to
-103 mV and pile up, and from 500 pA at tt the baseline leaves the servo's
-range. At ss_cold with no leakage ngspice did not reach the operating point
-and fell back to the state with the CSA off, so that point is not measured.
-At 30 pA there the pulses in the train stand 9.1 % above the isolated pulse.
+from 0 to 350 pA at tt and at ff_hot up to 250 pA, the highest point run, and
+from 0 to 120 pA at ss_cold. At 250 pA at ss_cold and at 420 pA at tt the
+pulses grow to 100 to 103 mV and pile up. At ss_cold with no leakage the
+pulses in the train stand 15.7 % above the isolated pulse, beyond the 10 % of
+the rate_peak row, which holds at 60 pA.
 
 After a charge of fifty photons (111750 e) at tt the shaper output rises
-336 mV above its baseline, and the first photon counted after it is the one
+335 mV above its baseline, and the first photon counted after it is the one
 20 us later (``make trains``, overrange deck, photons every 5 us from 5 us
 after the charge).
 

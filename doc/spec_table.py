@@ -59,6 +59,8 @@ def limit_text(row):
         return f"{row['min']:g} to {row['max']:g} {unit}".strip()
     if "min" in row:
         return f"{row['min']:g} {unit} or more".strip()
+    if "max" in row and row["max"] == 0:
+        return f"0 {unit}".strip()
     if "max" in row:
         return f"{row['max']:g} {unit} or less".strip()
     return "reported"

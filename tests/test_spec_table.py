@@ -51,6 +51,7 @@ def test_worst_in_a_window_either_order(found):
 def test_limits_read_both_ways():
     assert spec_table.limit_text({"max": 140, "unit": "e-"}) == "140 e- or less"
     assert spec_table.limit_text({"min": 55, "unit": "deg"}) == "55 deg or more"
+    assert spec_table.limit_text({"max": 0, "unit": "failures"}) == "0 failures"
 
 
 def test_rows_of_the_project_configuration():

@@ -54,26 +54,29 @@ Power is held at tt only.
 |------------------------------|------------------|-----------------------------------|---------------------------|
 | 50 pulses at 200 kHz         | 50 counts        | 50 at all five corners            | 50 at all five corners    |
 | ENC at 1 us peaking          | 140 e- rms       | 115 at tt, 135 worst (ff_hot)     | 113 at tt, 134 worst      |
-| peaking time                 | 0.85 to 1.15 us  | 0.868 to 1.148 us                 | 0.826 to 1.097 us (missed) |
+| peaking time                 | 0.85 to 1.15 us  | 0.868 to 1.148 us (ss_cold)       | 0.826 to 1.097 us (missed) |
 | gain at the shaper output    | 20 to 45 uV/e-   | 28.2 to 40.4 uV/e-                | 30.2 to 43.9 uV/e-        |
 | peak at 200 kHz              | within 10 %      | 5.3 % worst (ss_cold)             | 4.1 % worst               |
 | CSA phase margin             | 55 deg or more   | 79.0 deg worst (ss_cold)          | 78.5 deg worst            |
 | shaper loop phase margin     | 55 deg or more   | 72.6 deg worst (ff_cold)          | 72.5 deg worst            |
 | other loops (replica, hold, servo) | 55 deg or more | 85.1 deg worst               | 85.0 deg worst            |
 | start-up                     | 500 us or less   | 277 us worst (ff_cold)            | 277 us worst              |
-| dispersion after trim        | 20 e- rms        | 9.6 to 11.3 e-, 4 samples unsolved | not run                  |
-| untrimmed sigma / DAC step   | 5 LSB or less    | 2.0 to 2.5 LSB, 4 samples unsolved | not run                  |
+| dispersion after trim        | 20 e- rms        | 9.4 to 11.0 e-, 4 samples unsolved | not run                  |
+| untrimmed sigma / DAC step   | 5 LSB or less    | 1.9 to 2.5 LSB, 4 samples unsolved | not run                  |
 | power at tt                  | 60 uW            | 32.2 uW (26.9 uA)                 | 32.2 uW                   |
 | core phase margin (core alone) | 55 deg or more | 76.2 to 86.3 deg                  | 75.7 to 86.6 deg          |
 | leakage 60 to 120 pA (own row) | 150 e- or less | 10.0 e- worst (ff_hot)            | 9.1 e- worst              |
 | VSH against VREF at the operating point (own row) | 5 mV or less | 1.5 mV worst (ff_cold) | 1.5 mV worst |
 | steady 200 kHz train, last 200 pulses (own row, `make trains`) | 200 counts | not rerun on this circuit; 200 at all five corners with the third attempt's hold | not run |
 | threshold over pulse height, train against quiet (own row, `make trains`) | 15 % or less | 20 to 37 % from the baseline's 24 to 28 mV (design review, N1), not met; 1.7 to 11.4 % with the third attempt's hold | not run |
-| model peak at 8.047 keV against the transistors | within 5 % | 0.05 to 1.80 % (ff_hot), `signoff sim` | not run |
+| model peak at 8.047 keV against the transistors | within 5 % | 0.01 to 1.85 % (ff_hot) | not run |
+| trim search, 32 targets, and its reset test | 32 codes, 0 failures, 0 unknown outputs | 32, 0, 0 (no corner) | not run |
+| trim search through the flow, slow and fast with 5 % derate | slack 0 ns or more, 0 violations | setup 37.52 ns, hold 0.097 ns, 0 violations | not run |
 | 50 pulses at 200 kHz with the channel's noise (own rows, `make noisyrate`) | no miss, double or false count | none at tt and ss_hot, 3 seeds each, on the third attempt's circuit | not run |
 
-The untrimmed threshold spread is 76 to 92 e rms over the fixed-seed mismatch samples of each corner, and
-the DAC step is 33 to 34 e. Four of the 100 samples (three at ss_cold, one at ff_cold) stop at an
+The untrimmed threshold spread is 74 to 89 e rms over the fixed-seed mismatch samples of each corner, and
+the DAC step is 31 to 37 e; these and the dispersion figures are population sigmas over the samples that
+ran, taken from the CI run's trim logs, because the rows themselves are not judged with samples missing. Four of the 100 samples (three at ss_cold, one at ff_cold) stop at an
 operating point that no solver path reaches, so the dispersion and trim-range rows are not measured at
 those two corners and stand in `signoff/pending`; the figures above are over the samples that ran. The
 stretch goals (ENC of 90 e at tt, dispersion of 8 e) are not met. The peaking time has under 1 % of
@@ -144,10 +147,10 @@ does not run on this one.
 ## CI cost
 
 A clean clone's `time bash .ci/run` with an empty HOME on the 8-core development machine took
-15.0 minutes of wall time and 106.7 core-minutes (105.8 user, 0.9 sys) in its last run, and 17.7
-minutes and 127.4 core-minutes in the run before it, on the same code but for two refactorings of the
-trim bench. The trim bench takes most of it (52 to 72 core-seconds a sample on average over the corners
-in the earlier run). On a 2-core machine the larger figure is about 64 minutes, within the 120-minute
+13.6 minutes of wall time and 95.3 core-minutes (94.4 user, 1.0 sys) in the CI run of this cut, with the
+model, logic and flow benches and five planted faults. A run with the servo's hold of section 4.11 of
+the design notes took 172 core-minutes, which is one reason the hold is not built. The trim bench takes
+most of the time. On a 2-core machine 95.3 core-minutes is about 48 minutes, within the 120-minute
 limit.
 
 ## Use
