@@ -43,11 +43,10 @@ if ith_set le 5n or ith_set ge 200n
 end
 
 * steady train
-* The operating point is solved at the first run's ITH, which converges at
-* every corner, and ITH steps to the solved value at 1 us. The servo's
-* capacitor is cut twentyfold, so that it settles within the run. Its balance
-* point does not depend on its speed, and the held pulses move VS by under
-* 0.5 mV each.
+* The operating point is solved at the first run's ITH, and ITH steps to the
+* solved value at 1 us. The servo's capacitor is cut twentyfold, so that it
+* settles within the run. Its balance point does not depend on its speed, and
+* one pulse moves VS by about 1 mV (about 0.4 fC into 0.4 pF).
 let ith_ratio = $ith_set/40n - 1
 alterparam ith_step = $&ith_ratio
 alterparam ith_time = 1u
