@@ -4,7 +4,6 @@
 # ==============================================================================
 
 import math
-import os
 import resource
 import subprocess
 import sys
@@ -55,37 +54,19 @@ VECTORS = ["v(out)", "v(xdut.vsh)", "v(xdut.thr)", "v(inj)", "v(in)", "i(vbias)"
 
 CINJ_DEVICE = "@c.xcinj.c1[capacitance]"
 
-# The fixture includes its neighbours by paths from the project root, while ngspice runs in
-# the run folder, so the root goes on the include search path. setcs keeps its case, because
-# set lowers it and a clone in a folder with capitals then finds nothing.
-SPICEINIT = (
-    "osdi '{kit}/libs.tech/ngspice/osdi/psp103.osdi'\n"
-    "osdi '{kit}/libs.tech/ngspice/osdi/r3_cmc.osdi'\n"
-    "setcs sourcepath = ( {root} )\n"
-)
-
-
 # ==============================================================================
 #  Simulation
 # ==============================================================================
 
-class Bench:
+class Bench(lib.SignoffRun):
     def __init__(self):
-        try:
-            self.header = Path(os.environ["SIGNOFF_HEADER"]).resolve()
-            self.netlist = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
-            self.folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
-            self.vdd = float(os.environ["SIGNOFF_VDD"])
-        except KeyError as missing:
-            raise MeasureError(f"{missing.args[0]} is not set") from None
+        super().__init__("SIGNOFF_VDD")
+        self.vdd = float(self.environment["SIGNOFF_VDD"])
         root = Path.cwd()
         self.channel = (root / "cells" / "channel.spice").resolve()
         self.frontend = (root / "benches" / "frontend.inc").resolve()
-        for path in (self.header, self.netlist, self.channel, self.frontend):
-            if not path.is_file():
-                raise MeasureError(f"{path} is missing")
-        kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
-        self.spiceinit = SPICEINIT.format(kit=kit, root=root)
+        lib.require_files(self.header, self.netlist, self.channel, self.frontend)
+        self.spiceinit = lib.spiceinit(root)
         self.nominal = self.folder / "trim_nominal_header.spice"
         self.nominal.write_text(lib.nominal_header(self.header.read_text()))
         self.sessions = 0

@@ -3,6 +3,7 @@
 # ==============================================================================
 
 import math
+import os
 import re
 from pathlib import Path
 
@@ -20,6 +21,44 @@ class MeasureError(RuntimeError):
 
 class OutsideWindow(MeasureError):
     pass
+
+
+# ==============================================================================
+#  Command benches
+# ==============================================================================
+
+KIT_MODELS = ("psp103.osdi", "r3_cmc.osdi")
+
+
+class SignoffRun:
+    # What signoff hands a command bench: the corner's header, the netlist of the
+    # listed cells and the run folder, with any further variables the bench names.
+    def __init__(self, *names):
+        names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR") + names
+        try:
+            self.environment = {name: os.environ[name] for name in names}
+        except KeyError as missing:
+            raise MeasureError(f"{missing.args[0]} is not set") from None
+        self.header = Path(self.environment["SIGNOFF_HEADER"]).resolve()
+        self.netlist = Path(self.environment["SIGNOFF_NETLIST"]).resolve()
+        self.folder = Path(self.environment["SIGNOFF_DIR"]).resolve()
+
+
+def require_files(*paths):
+    for path in paths:
+        if not Path(path).is_file():
+            raise MeasureError(f"{path} is missing")
+
+
+def spiceinit(root, settings=()):
+    # The decks include their neighbours by paths from the project root, while ngspice
+    # runs in the run folder, so the root goes on the include search path. setcs keeps
+    # its case, because set lowers it and a clone in a folder with capitals then finds
+    # nothing.
+    models = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
+    lines = [f"osdi '{models / name}'" for name in KIT_MODELS]
+    lines += list(settings) + [f"setcs sourcepath = ( {root} )"]
+    return "\n".join(lines) + "\n"
 
 
 # ==============================================================================

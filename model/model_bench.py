@@ -3,7 +3,6 @@
 #  model_bench.py   Verilog-A model against the transistors, one corner
 # ==============================================================================
 
-import os
 import resource
 import sys
 from pathlib import Path
@@ -14,6 +13,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import modellib as lib
 import modelrun
+import trimlib
 from modellib import MeasureError
 
 # ==============================================================================
@@ -43,37 +43,20 @@ FRONT_VECTORS = ["v(xdut.vcsa)", "v(xdut.vsh)", "v(xdut.vs)", "v(inj)", "v(in)"]
 BLOCK_VECTORS = ["v(vcsa)", "v(vsh)"]
 CINJ_DEVICE   = "@c.xcinj.c1[capacitance]"
 
-# The fixture includes its neighbours by paths from the project root, while ngspice runs in
-# the run folder, so the root goes on the include search path.
-SPICEINIT = (
-    "osdi '{kit}/libs.tech/ngspice/osdi/psp103.osdi'\n"
-    "osdi '{kit}/libs.tech/ngspice/osdi/r3_cmc.osdi'\n"
-    "setcs sourcepath = ( {root} )\n"
-)
-
-
 # ==============================================================================
 #  Simulation
 # ==============================================================================
 
-class Bench:
+class Bench(trimlib.SignoffRun):
     def __init__(self):
-        try:
-            self.header = Path(os.environ["SIGNOFF_HEADER"]).resolve()
-            self.netlist = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
-            self.folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
-            self.vdd = float(os.environ["SIGNOFF_VDD"])
-        except KeyError as missing:
-            raise MeasureError(f"{missing.args[0]} is not set") from None
+        super().__init__("SIGNOFF_VDD")
+        self.vdd = float(self.environment["SIGNOFF_VDD"])
         self.root = Path.cwd()
         self.channel = (self.root / "cells" / "channel.spice").resolve()
         self.frontend = (self.root / "benches" / "frontend.inc").resolve()
         self.supplies = (self.root / "benches" / "supplies.inc").resolve()
-        for path in (self.header, self.netlist, self.channel, self.frontend, self.supplies):
-            if not path.is_file():
-                raise MeasureError(f"{path} is missing")
-        kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
-        self.spiceinit = SPICEINIT.format(kit=kit, root=self.root)
+        trimlib.require_files(self.header, self.netlist, self.channel, self.frontend, self.supplies)
+        self.spiceinit = trimlib.spiceinit(self.root)
 
     def compile(self):
         modelrun.compile_model(self.folder, self.spiceinit)

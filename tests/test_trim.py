@@ -559,6 +559,31 @@ def test_bench_fails_when_ngspice_ends_early(fake_bench):
             pass
 
 
+def test_signoff_run_names_the_missing_variable(fake_bench, monkeypatch):
+    run = lib.SignoffRun("SIGNOFF_VDD")
+    assert run.folder == fake_bench.resolve() and run.environment["SIGNOFF_VDD"] == "1.2"
+    monkeypatch.delenv("SIGNOFF_VDD")
+    with pytest.raises(MeasureError, match="SIGNOFF_VDD is not set"):
+        lib.SignoffRun("SIGNOFF_VDD")
+    monkeypatch.delenv("SIGNOFF_NETLIST")
+    with pytest.raises(MeasureError, match="SIGNOFF_NETLIST is not set"):
+        lib.SignoffRun()
+
+
+def test_bench_fails_without_its_channel(fake_bench):
+    (Path.cwd() / "cells" / "channel.spice").unlink()
+    with pytest.raises(MeasureError, match="channel.spice is missing"):
+        trim.Bench()
+
+
+def test_spiceinit_loads_the_kit_models_then_the_settings_then_the_root(monkeypatch, tmp_path):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    lines = lib.spiceinit(Path("/project"), ["set numdgt=10"]).splitlines()
+    models = tmp_path / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
+    assert lines == [f"osdi '{models / 'psp103.osdi'}'", f"osdi '{models / 'r3_cmc.osdi'}'",
+                     "set numdgt=10", "setcs sourcepath = ( /project )"]
+
+
 def test_command_exits_non_zero_without_its_environment(tmp_path):
     environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
     result = subprocess.run([sys.executable, str(BENCHES / "trim.py")], cwd=tmp_path, env=environment,
