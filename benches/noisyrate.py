@@ -4,7 +4,6 @@
 # ==============================================================================
 
 import math
-import os
 import subprocess
 import sys
 from pathlib import Path
@@ -35,39 +34,20 @@ TRAIN_DECK   = "noisyrate.sp"
 SOURCES      = "noisyrate_sources.inc"
 SPECTRUM     = "noisyrate_spectrum.txt"
 WAVE         = "noisyrate_wave.txt"
-VECTORS      = ["v(out)", "v(xdut.vsh)", "v(xdut.thr)", "v(xdut.xsv.cr)", "v(vdd)"]
-
-# The decks include their neighbours by paths from the project root, while ngspice runs
-# in the run folder, so the root goes on the include search path (setcs keeps its case).
-SPICEINIT = (
-    "osdi '{kit}/libs.tech/ngspice/osdi/psp103.osdi'\n"
-    "osdi '{kit}/libs.tech/ngspice/osdi/r3_cmc.osdi'\n"
-    "set ng_nomodcheck\n"
-    "set norefvalue\n"
-    "set numdgt=10\n"
-    "setcs sourcepath = ( {root} )\n"
-)
-
+VECTORS      = ["v(out)", "v(xdut.vsh)", "v(xdut.thr)", "v(vdd)"]
 
 # ==============================================================================
 #  Simulation
 # ==============================================================================
 
-class Bench:
+class Bench(lib.SignoffRun):
     def __init__(self):
-        try:
-            self.header = Path(os.environ["SIGNOFF_HEADER"]).resolve()
-            self.netlist = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
-            self.folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
-            self.corner = os.environ["SIGNOFF_CORNER"]
-        except KeyError as missing:
-            raise MeasureError(f"{missing.args[0]} is not set") from None
+        super().__init__("SIGNOFF_CORNER")
+        self.corner = self.environment["SIGNOFF_CORNER"]
         self.benches = Path(__file__).resolve().parent
-        for path in (self.header, self.netlist, self.benches / SETUP_DECK, self.benches / TRAIN_DECK):
-            if not path.is_file():
-                raise MeasureError(f"{path} is missing")
-        kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
-        (self.folder / ".spiceinit").write_text(SPICEINIT.format(kit=kit, root=self.benches.parent))
+        lib.require_files(self.header, self.netlist, self.benches / SETUP_DECK, self.benches / TRAIN_DECK)
+        (self.folder / ".spiceinit").write_text(
+            lib.spiceinit(self.benches.parent, ["set ng_nomodcheck", "set norefvalue", "set numdgt=10"]))
 
     def run(self, deck, label):
         # the deck's title line, then the corner's header and cells, then the deck
@@ -126,11 +106,6 @@ def measure(wave):
     edges = lib.rising_edges(time_axis, wave["v(out)"], level)
     counts, outside = noisy.count_per_pulse(edges, times, SPACING)
 
-    # hold comparator, high while the servo is held
-    hold = wave["v(xdut.xsv.cr)"]
-    hold_edges = lib.rising_edges(time_axis, hold, level)
-    hold_counts, _ = noisy.count_per_pulse(hold_edges, times, SPACING)
-
     # OUT's trip against THR, where OUT switched at all
     rise, fall = None, None
     if edges:
@@ -143,9 +118,6 @@ def measure(wave):
         "double_counts": noisy.double_counts(counts),
         "false_counts": outside,
         "noise_tran_uv": noisy.rms_deviation(time_axis, wave["v(xdut.vsh)"], *QUIET) * 1e6,
-        "hold_toggles": len(noisy.edges_between(hold_edges, *QUIET)),
-        "hold_time_pct": noisy.time_above(time_axis, hold, level, *QUIET) * 100,
-        "hold_extra": noisy.double_counts(hold_counts),
         "rise_overdrive_mv": rise,
         "fall_overdrive_mv": fall,
     }
@@ -187,12 +159,11 @@ def report(corner, figures, sizing, quiet, runs):
     print(f"noise source: white {math.sqrt(sizing['white']) * 1e9:.0f} nV/rtHz and 1/f meeting it at "
           f"{corner_khz(sizing):.0f} kHz at VINJ, fit scaled by {sizing['scale']:.3f} in power")
     print(f"{'run':<12}{'counted':>9}{'misses':>8}{'double':>8}{'outside':>9}{'VSH rms mV':>12}"
-          f"{'expected':>10}{'hold':>6}{'held %':>8}{'hold extra':>12}{'rise mV':>9}{'fall mV':>9}")
+          f"{'expected':>10}{'rise mV':>9}{'fall mV':>9}")
     for label, values in [("noise-free", quiet)] + runs:
         print(f"{label:<12}{values['counted']:>9}{values['misses']:>8}{values['double_counts']:>8}"
               f"{values['false_counts']:>9}{values['noise_tran_uv'] / 1e3:>12.3f}"
-              f"{values.get('noise_expected_uv', 0) / 1e3:>10.3f}{values['hold_toggles']:>6}"
-              f"{values['hold_time_pct']:>8.2f}{values['hold_extra']:>12}"
+              f"{values.get('noise_expected_uv', 0) / 1e3:>10.3f}"
               f"{millivolts(values['rise_overdrive_mv'])}{millivolts(values['fall_overdrive_mv'])}")
 
     lines = {
@@ -214,7 +185,7 @@ def report(corner, figures, sizing, quiet, runs):
     for label, values in runs:
         print(f"# {label}")
         for name in ("misses", "double_counts", "false_counts", "noise_tran_uv", "noise_expected_uv",
-                     "noise_dev_pct", "hold_toggles", "hold_time_pct", "hold_extra"):
+                     "noise_dev_pct"):
             print(f"{name} = {values[name]:.6g}")
 
 

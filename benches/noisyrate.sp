@@ -16,8 +16,8 @@ set wr_vecnames
 let supply_dc = @vdd[dc]
 set supply_dc = $&supply_dc
 alter @vdd[pwl] = [ 0 $supply_dc 1 $supply_dc ]
-save v(out) v(xdut.vsh) v(xdut.thr) v(xdut.xsv.cr) v(vdd)
+save v(out) v(xdut.vsh) v(xdut.thr) v(vdd)
 tran 0.2u 427u
-wrdata noisyrate_wave.txt v(out) v(xdut.vsh) v(xdut.thr) v(xdut.xsv.cr) v(vdd)
+wrdata noisyrate_wave.txt v(out) v(xdut.vsh) v(xdut.thr) v(vdd)
 .endc
 .end

@@ -185,36 +185,12 @@ def double_counts(counts):
     return sum(count - 1 for count in counts if count > 1)
 
 
-def edges_between(edges, start, stop):
-    return [edge for edge in edges if start <= edge < stop]
-
-
 def rms_deviation(time, signal, start, stop):
     # time-weighted, because the step clusters at the source's breakpoints
     part_time, part = lib.window(time, signal, start, stop)
     length = part_time[-1] - part_time[0]
     mean = np.trapezoid(part, part_time) / length
     return math.sqrt(np.trapezoid((part - mean) ** 2, part_time) / length)
-
-
-def time_above(time, signal, level, start, stop):
-    # share of the window spent above level, crossings interpolated
-    part_time, part = lib.window(time, signal, start, stop)
-    rises = lib.rising_edges(part_time, part, level)
-    falls = falling_edges(part_time, part, level)
-    marks = sorted([(edge, 1) for edge in rises] + [(edge, -1) for edge in falls])
-    high = part[0] > level
-    since = part_time[0]
-    total = 0.0
-    for when, direction in marks:
-        if high and direction < 0:
-            total += when - since
-        if direction > 0:
-            since = when
-        high = direction > 0
-    if high:
-        total += part_time[-1] - since
-    return total / (part_time[-1] - part_time[0])
 
 
 def crossing_levels(time, out, level, difference):

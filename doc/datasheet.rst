@@ -193,9 +193,10 @@ After a charge of fifty photons (111750 e) at tt the shaper output rises
 after the charge).
 
 Under a steady 200 kHz train the servo sees the unipolar pulses and pulls the
-baseline 24 to 28 mV below VREF within a few milliseconds, so the threshold
-moves by 20 to 37 % of the amplitude towards the pulse height (design review,
-N1, from the reviewer's runs). The 50-pulse rows do not see it. This is an open
+valley before each pulse 19 to 22 mV below the quiet baseline, so the
+threshold moves by 23 to 34 % of the amplitude towards the pulse height at the
+five corners (design review, N1; ``make trains``, schematic cells with the
+extracted CSA core; design notes, section 6). The 50-pulse rows do not see it. This is an open
 fault; a hold of the servo during pulses brought it to 1.7 to 11.4 % but was
 not built (design notes, section 4.11).
 
@@ -230,10 +231,9 @@ The following was not run, or was run only in part.
   silent in a transient. The noisy 200 kHz train on transistors (``make
   noisyrate``) is the only run with noise on the transistors. With noise from
   ``.noise`` added at the input, three seeds at tt and at ss_hot counted 50
-  of 50 with no double or false count, on the circuit of the hold that was
-  not built; 150 pulses bound the chance of a double count only below about
-  2 % a pulse (design notes, section 7). That run has not been repeated on
-  the built circuit.
+  of 50 with no double or false count (schematic cells with the extracted
+  CSA core); 150 pulses bound the chance of a double count only below about
+  2 % a pulse (design notes, section 7).
 - The crossings of the ranges (``make crossings``) and the steady trains
   (``make trains``) run outside CI, and the S-curves and count-rate curve run
   on the model only.

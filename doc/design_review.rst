@@ -282,8 +282,9 @@ its own decks. Its findings and what was done with each:
        points unreached and CI over its budget, so none is built.
      - ratelong at five corners (``make trains``), a steady train with the
        servo capacitor cut twentyfold
-     - open (signoff/pending, rate_baseline); 1.7 to 11.4 % of the amplitude
-       with the third attempt, against the row's 15 %
+     - open (signoff/pending, rate_baseline); 23.4 to 34.0 % of the
+       amplitude on the built circuit, 1.7 to 11.4 % with the third attempt,
+       against the row's 15 %
    * - N2
      - serious
      - With an on-chip timer, VSH crossed THR slowly at ss_cold when the

@@ -307,12 +307,8 @@ def test_falling_edges_are_not_rising_ones():
     assert noisy.lib.rising_edges(time, out, 0.6) == pytest.approx([2e-6], abs=2e-9)
 
 
-def test_edges_between_keeps_the_window():
-    assert noisy.edges_between([1.0, 2.0, 3.0, 4.0], 2.0, 4.0) == [2.0, 3.0]
-
-
 # ==============================================================================
-#  Noise and hold measures
+#  Noise and crossing measures
 # ==============================================================================
 
 def test_rms_deviation_of_a_sine_on_an_uneven_grid():
@@ -340,14 +336,6 @@ def test_rms_deviation_outside_the_waveform_fails():
         noisy.rms_deviation(time, np.zeros_like(time), 5e-6, 20e-6)
 
 
-@pytest.mark.parametrize("spans, share", [([(2e-6, 4.5e-6)], 0.25), ([(0.0, 2.5e-6)], 0.25),
-                                          ([(7.5e-6, 11e-6)], 0.25), ([], 0.0), ([(0.0, 11e-6)], 1.0),
-                                          ([(1e-6, 2e-6), (5e-6, 6.5e-6)], 0.25)])
-def test_time_above(spans, share):
-    time = np.linspace(0, 10e-6, 100001)
-    assert noisy.time_above(time, digital(time, spans), 0.6, 0.0, 10e-6) == pytest.approx(share, abs=1e-3)
-
-
 def test_crossing_levels_give_the_overdrive_with_its_sign():
     time = np.linspace(0, 10e-6, 10001)
     difference = 20e-3 * np.sin(math.pi * time / 10e-6) - 8e-3
@@ -368,27 +356,23 @@ def test_crossing_levels_without_a_falling_edge_fails():
 #  Bench measurement on a synthetic train
 # ==============================================================================
 
-def synthetic_train(doubled=(), missed=(), hold_chatter=(), stop=noisyrate.STOP, quiet_hold=()):
+def synthetic_train(doubled=(), missed=(), stop=noisyrate.STOP, outside=()):
     time = np.linspace(0, stop, int(round(stop / 10e-9)) + 1)
     supply = 1.08
-    spans, hold_spans = [], []
+    spans = []
     for index, when in enumerate(noisyrate.pulse_times()):
-        hold_spans.append((when + 0.2e-6, when + 3.5e-6))
-        if index in hold_chatter:
-            hold_spans.append((when + 3.6e-6, when + 3.7e-6))
         if index in missed:
             continue
         spans.append((when + 0.6e-6, when + 2.4e-6))
         if index in doubled:
             spans.append((when + 2.5e-6, when + 2.6e-6))
-    hold_spans += list(quiet_hold)
+    spans += list(outside)
     vsh = 0.32 + 2e-3 * np.sin(2 * math.pi * 0.3e6 * time)
     return {
         "time": time,
         "v(out)": digital(time, spans, supply),
         "v(xdut.vsh)": vsh,
         "v(xdut.thr)": np.full_like(time, 0.3575),
-        "v(xdut.xsv.cr)": digital(time, hold_spans, supply),
         "v(vdd)": np.full_like(time, supply),
     }
 
@@ -398,19 +382,15 @@ def test_measure_on_a_clean_train():
     assert values["counted"] == 50
     assert values["misses"] == values["double_counts"] == values["false_counts"] == 0
     assert values["noise_tran_uv"] == pytest.approx(2e3 / math.sqrt(2), rel=0.01)
-    assert values["hold_toggles"] == 0 and values["hold_extra"] == 0 and values["hold_time_pct"] == 0
 
 
-def test_measure_finds_misses_double_counts_and_hold_toggles():
-    quiet_hold = [(40e-6, 40.5e-6), (90e-6, 91e-6), (150e-6, 151.5e-6)]
-    values = noisyrate.measure(synthetic_train(doubled=(3, 17), missed=(40,), hold_chatter=(5,),
-                                               quiet_hold=quiet_hold))
+def test_measure_finds_misses_double_counts_and_false_counts():
+    values = noisyrate.measure(synthetic_train(doubled=(3, 17), missed=(40,),
+                                               outside=[(40e-6, 40.5e-6), (150e-6, 151.5e-6)]))
     assert values["counted"] == 51
     assert values["misses"] == 1
     assert values["double_counts"] == 2
-    assert values["hold_toggles"] == 3
-    assert values["hold_extra"] == 1
-    assert values["hold_time_pct"] == pytest.approx(3.0 / 150 * 100, rel=0.01)
+    assert values["false_counts"] == 2
 
 
 def test_measure_reports_a_train_that_never_fired():

@@ -67,12 +67,12 @@ Power is held at tt only.
 | core phase margin (core alone) | 55 deg or more | 76.2 to 86.3 deg                  | 75.7 to 86.6 deg          |
 | leakage 60 to 120 pA (own row) | 150 e- or less | 10.0 e- worst (ff_hot)            | 9.1 e- worst              |
 | VSH against VREF at the operating point (own row) | 5 mV or less | 1.5 mV worst (ff_cold) | 1.5 mV worst |
-| steady 200 kHz train, last 200 pulses (own row, `make trains`) | 200 counts | not rerun on this circuit; 200 at all five corners with the third attempt's hold | not run |
-| threshold over pulse height, train against quiet (own row, `make trains`) | 15 % or less | 20 to 37 % from the baseline's 24 to 28 mV (design review, N1), not met; 1.7 to 11.4 % with the third attempt's hold | not run |
+| steady 200 kHz train, last 200 pulses (own row, `make trains`) | 200 counts | 200 at all five corners | not run |
+| threshold over pulse height, train against quiet (own row, `make trains`) | 15 % or less | 23.4 to 34.0 % (ss_hot), from a valley 19 to 22 mV below the quiet baseline (design review, N1), not met | not run |
 | model peak at 8.047 keV against the transistors | within 5 % | 0.01 to 1.85 % (ff_hot) | not run |
 | trim search, 32 targets, and its reset test | 32 codes, 0 failures, 0 unknown outputs | 32, 0, 0 (no corner) | not run |
 | trim search through the flow, slow and fast with 5 % derate | slack 0 ns or more, 0 violations | setup 37.52 ns, hold 0.097 ns, 0 violations | not run |
-| 50 pulses at 200 kHz with the channel's noise (own rows, `make noisyrate`) | no miss, double or false count | none at tt and ss_hot, 3 seeds each, on the third attempt's circuit | not run |
+| 50 pulses at 200 kHz with the channel's noise (own rows, `make noisyrate`) | no miss, double or false count | none at tt and ss_hot, 3 seeds each | not run |
 
 The untrimmed threshold spread is 74 to 89 e rms over the fixed-seed mismatch samples of each corner, and
 the DAC step is 31 to 37 e; these and the dispersion figures are population sigmas over the samples that
@@ -134,15 +134,15 @@ because it takes about 12 core-minutes a corner. `make noisyrate` runs the 50 pu
 and ss_hot with the channel's noise, sized from .noise, added at the input (about 18 minutes on two
 cores).
 
-A steady train pulls the baseline 24 to 28 mV below VREF, so the threshold moves by 20 to 37 % of the
-amplitude (design review, N1). Three holds of the servo during pulses were tried (design notes,
+A steady train pulls the valley before each pulse 19 to 22 mV below the quiet baseline, so the
+threshold moves by 23 to 34 % of the amplitude at the five corners (design review, N1; `make trains` on
+this circuit, schematic cells with the extracted core). Three holds of the servo during pulses were tried (design notes,
 section 4.11). The third, which steered the servo's output to a follower of VS while a pulse held the
 shaper output above a quarter of the threshold, met the steady-train row at the five corners, but the
 operating point was then no longer reached in the loops deck and in every trim sample at ss_cold, and
 CI took 172 core-minutes. The circuit was therefore returned to its form without the hold, and the
 fault stands in `signoff/pending`. The train and noisy-train results in the design notes, sections 6
-and 7, are from the third attempt's circuit; `make noisyrate` reads that circuit's hold comparator and
-does not run on this one.
+and 7, are from `make trains` and `make noisyrate` on this circuit.
 
 ## CI cost
 
