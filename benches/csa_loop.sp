@@ -13,9 +13,9 @@ RINJ    inj     0       50
 XCSA    gate    fb      vcsa  irf   irf   vbl   vbpf  vbnf  vcn   vg3   su    vdd   vss  csa_core
 XSH     vcsa    vbl     vsh   vsh   vs    ibsh  vdd   vss                          shaper
 XSV     vsh     vref    vs    sul   sb    ibsh  vdd   vss                          servo
-XDAC    ith     t0      t1    t2    t3    t4    thr   vref  vdd   vss              trimdac
-XDISC   vsh     thr     vref  out   ibd   vdd   vss                                disc
-XBIAS   ibias   vbpf    vbnf  vcn   vg3   vbl   vbl   vref  ibsh  ibd   su    vdd   vss  bias
+XDAC    ith     t0      t1    t2    t3    t4    thr   vrth  vdd   vss              trimdac
+XDISC   vsh     thr     vrth  out   ibd   vdd   vss                                disc
+XBIAS   ibias   vbpf    vbnf  vcn   vg3   vbl   vbl   vref  vrth  ibsh  ibd   su    vdd   vss  bias
 
 * a copy of M1 keeps its gate capacitance on the feedback node
 XM1GATE vss     fb      vss   vss   sg13_lv_nmos w=20u l=2u ng=8

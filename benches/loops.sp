@@ -13,9 +13,9 @@ RINJ    inj     0       50
 XCSA    in      in      vcsa  irf   hg    vbl   vbpf  vbnf  vcn   vg3   su    vdd   vss  csa_core
 XSH     vcsa    vbl     vsh   vsh   vsi   ibsh  vdd   vss                          shaper
 XSV     vsh     vref    vso   sul   sb    ibsh  vdd   vss                          servo
-XDAC    ith     t0      t1    t2    t3    t4    thr   vref  vdd   vss              trimdac
-XDISC   vsh     thr     vref  out   ibd   vdd   vss                                disc
-XBIAS   ibias   vbpf    vbnf  vcn   vg3   vbl   vblg  vref  ibsh  ibd   su    vdd   vss  bias
+XDAC    ith     t0      t1    t2    t3    t4    thr   vrth  vdd   vss              trimdac
+XDISC   vsh     thr     vrth  out   ibd   vdd   vss                                disc
+XBIAS   ibias   vbpf    vbnf  vcn   vg3   vbl   vblg  vref  vrth  ibsh  ibd   su    vdd   vss  bias
 
 * loop breaks: shorted at DC, open at AC
 LREP    vbl     vblg    1g

@@ -1,7 +1,9 @@
 * noise: equivalent noise charge at the shaper output
 .include cells/channel.spice
 .include benches/frontend.inc
-.option sparse
+* KLU breaks .noise, and the sparse solver reaches the operating point at
+* ff_cold only with the initial iteration that noopiter skips.
+.option sparse noopiter=0
 
 * strip leakage as a diode, at 1e-9 of its area while the gain transient runs
 DDET    in      vbias   dstrip area={max(leak_noise, 1e-9)}

@@ -18,9 +18,9 @@ VMBIAS  vdd     vdd_bias   0
 XCSA    in      in      vcsa  irf   irf   vbl   vbpf  vbnf  vcn   vg3   su    vdd_csa  vss  csa_core
 XSH     vcsa    vbl     vsh   vsh   vs    ibsh  vdd_sh   vss                            shaper
 XSV     vsh     vref    vs    sul   sb    ibsh  vdd_sv   vss                            servo
-XDAC    ith     t0      t1    t2    t3    t4    thr   vref  vdd_dac  vss                trimdac
-XDISC   vsh     thr     vref  out   ibd   vdd_disc vss                                  disc
-XBIAS   ibias   vbpf    vbnf  vcn   vg3   vbl   vbl   vref  ibsh  ibd   su    vdd_bias vss  bias
+XDAC    ith     t0      t1    t2    t3    t4    thr   vrth  vdd_dac  vss                trimdac
+XDISC   vsh     thr     vrth  out   ibd   vdd_disc vss                                  disc
+XBIAS   ibias   vbpf    vbnf  vcn   vg3   vbl   vbl   vref  vrth  ibsh  ibd   su    vdd_bias vss  bias
 
 .control
 set num_threads=1

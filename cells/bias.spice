@@ -1,7 +1,7 @@
 *******************************************************************************
 * bias.spice   mirrors, filtered CSA bias, replicas and references
 *******************************************************************************
-.subckt bias IBIAS VBPF VBNF VCN VG3 VBL VBLG VREF IBSH IBD SU VDD VSS
+.subckt bias IBIAS VBPF VBNF VCN VG3 VBL VBLG VREF VRTH IBSH IBD SU VDD VSS
 
 * reference mirrors
 XMNB  IBIAS IBIAS VSS   VSS  sg13_lv_nmos w=4u    l=4u   ng=2  $ 1 uA PTAT diode, two M4 fingers
@@ -89,15 +89,24 @@ XM4R  VBL   VBNF  VSS   VSS  sg13_lv_nmos w=1.15u l=4u   ng=1  $ 0.29 uA, a seve
 XCBL  VBL   VSS   cap_cmim w=18u  l=18u                         $ 0.5 pF dominant pole of the replica loop
 
 * threshold reference
-* PTAT current in rppd gives a VREF that moves less over the corners than a
-* diode. ITH and every trim unit, on or off, also return here, so VREF moves
-* with ITH but not with the code.
-XMPR  VREF  VBQ   VDD   VDD  sg13_lv_pmos w=1.25u l=2u   ng=1  $ 1 uA PTAT
-XRF1  VREF  NF1   VSS        rppd  w=0.5u l=120u               $ four units, 250 kOhm, 0.33 V at tt
-XRF2  NF1   NF2   VSS        rppd  w=0.5u l=120u
-XRF3  NF2   NF3   VSS        rppd  w=0.5u l=120u
-XRF4  NF3   VSS   VSS        rppd  w=0.5u l=120u
-XCRF  VREF  VSS   cap_cmim w=26u  l=26u                         $ 1 pF, filters the resistor noise at THR
+* VR copies the shaper's cascode bias diode at 1.33 times its current, so VREF
+* sits about 30 mV above VCN, in the middle of the window that the shaper's
+* output devices leave at every corner. VIN adds one follower VGS, and two
+* matched followers give VREF, which carries no current, and VRTH, which takes
+* ITH and every trim unit, on or off. A step of ITH then moves VRTH within a
+* microsecond and leaves VREF, and with it the shaper's baseline, where it was.
+XMPV  VIN   IBSH  VDD   VDD  sg13_lv_pmos w=12u   l=20u  ng=12 $ 120 nA, twelve shaper tail fingers
+XMVS  VIN   VIN   VR    VSS  sg13_lv_nmos w=5u    l=4u   ng=1  $ one follower finger at its current, cancels the follower VGS
+XMVR1 VR    VR    VSS   VSS  sg13_lv_nmos w=0.5u  l=40u  ng=1  $ three of the VCN diode, 40 nA each against its 30 nA
+XMVR2 VR    VR    VSS   VSS  sg13_lv_nmos w=0.5u  l=40u  ng=1
+XMVR3 VR    VR    VSS   VSS  sg13_lv_nmos w=0.5u  l=40u  ng=1
+XCVI  VIN   VSS   cap_cmim w=18u  l=18u                         $ 0.5 pF, filters VR's noise
+XMFA  VDD   VIN   VREF  VSS  sg13_lv_nmos w=20u   l=4u   ng=4  $ follower to the servo, 80 um2 against XMFB
+XMSA  VREF  IBIAS VSS   VSS  sg13_lv_nmos w=2u    l=4u   ng=1  $ 0.5 uA PTAT sink
+XCRF  VREF  VSS   cap_cmim w=26u  l=26u                         $ 1 pF
+XMFB  VDD   VIN   VRTH  VSS  sg13_lv_nmos w=20u   l=4u   ng=4  $ follower to RTH, matched to XMFA
+XMSB  VRTH  IBIAS VSS   VSS  sg13_lv_nmos w=2u    l=4u   ng=1  $ 0.5 uA, three times the DAC's 163 nA at ITH = 60 nA
+XCRT  VRTH  VSS   cap_cmim w=26u  l=26u                         $ 1 pF, holds VRTH against the comparator's kicks
 
 * wire loads
 XWBP  VBPF  VSS   cparasitic c=10f

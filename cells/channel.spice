@@ -11,9 +11,9 @@ XSH    VCSA VBL  VSH  VSH  VS   IBSH VDD  VSS                      shaper
 XSV    VSH  VREF VS   SUL  SB   IBSH VDD  VSS                      servo
 
 * threshold and discriminator
-XDAC   ITH  T0   T1   T2   T3   T4   THR  VREF VDD  VSS            trimdac
-XDISC  VSH  THR  VREF OUT  IBD  VDD  VSS                           disc
+XDAC   ITH  T0   T1   T2   T3   T4   THR  VRTH VDD  VSS            trimdac
+XDISC  VSH  THR  VRTH OUT  IBD  VDD  VSS                           disc
 
 * bias
-XBIAS  IBIAS VBPF VBNF VCN VG3 VBL VBL VREF IBSH IBD SU VDD VSS      bias
+XBIAS  IBIAS VBPF VBNF VCN VG3 VBL VBL VREF VRTH IBSH IBD SU VDD VSS      bias
 .ends channel

@@ -2,14 +2,14 @@
 * disc.spice  hysteretic threshold discriminator with RTH
 * ==============================================================================
 
-.subckt disc VSH THR VREF OUT IBD VDD VSS
+.subckt disc VSH THR VRTH OUT IBD VDD VSS
 
 * threshold resistor
-XRTH    THR   VREF  VSS   rhigh         w=1u    l=284u               $ 420 kOhm at res_typ and 27 C, wide for matching
+XRTH    THR   VRTH  VSS   rhigh         w=1u    l=284u               $ 420 kOhm at res_typ and 27 C, wide for matching
 
 * The input pair kicks THR through its gate-drain capacitance on every edge, so
-* THR is bypassed to VREF. About 0.8 mV of kick remains at 0.1 mV/ns.
-XCTH    THR   VREF  cap_cmim      w=20u   l=20u                      $ 0.6 pF, 0.25 us settling after a trim step
+* THR is bypassed to VRTH. About 0.8 mV of kick remains at 0.1 mV/ns.
+XCTH    THR   VRTH  cap_cmim      w=20u   l=20u                      $ 0.6 pF, 0.25 us settling after a trim step
 
 * bias reference
 XMB     IBD   IBD   VDD   VDD   sg13_lv_pmos  w=2u    l=4u                 $ 200 nA unit, gm/ID 16, long for mirror match

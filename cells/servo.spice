@@ -26,7 +26,19 @@ XMT10 TAIL  IBSH  T9    VDD  sg13_lv_pmos w=1u    l=40u  ng=1
 * current source on a bare node, which the operating point could not solve.
 XMTB  TAIL  BG    VDD   VDD  sg13_lv_pmos w=8u    l=20u  ng=8  $ 80 nA, eight shaper fingers
 XBS   BG    SB    IBSH  VDD  sg13_lv_pmos w=0.5u  l=0.5u ng=1  $ gate to IBSH while SB is low
-XBU   BG    SBN   VDD   VDD  sg13_lv_pmos w=0.5u  l=0.5u ng=1  $ gate to VDD while SB is high
+XBU   BG    SBN   BU    VDD  sg13_lv_pmos w=0.5u  l=0.5u ng=1  $ gate pulled to VDD while SB is high
+XBUC  BU    IBSH  VDD   VDD  sg13_lv_pmos w=1u    l=20u  ng=1  $ 10 nA, one shaper finger, slews BG
+
+* boost release
+* BG is slewed up by 10 nA, so the boost decays by e in about 8 us and VREF is
+* not kicked through the pair. As the tail falls, the mirror's gate charge
+* leaves through its diode and the 1:3 mirror sinks that much more from VS,
+* which pulled VS about 1.5 mV low for milliseconds. BG's own rise returns
+* most of that charge to VS through XCCV. BG swings more at ss_cold than at
+* ff_hot while the mirror's charge does the reverse, so about 1 mV is left at
+* both ends.
+XCBG  BG    VDD   cap_cmim w=30u  l=30u                         $ 1.35 pF beside XMTB's gate
+XCCV  BG    VS    cap_cmim w=4.1u l=4.1u                        $ 25 fF, 0.3 to 0.45 V on BG gives 8 to 11 fC
 XBIN  SBN   SB    VSS   VSS  sg13_lv_nmos w=0.3u  l=0.5u ng=1
 XBIP  SBN   SB    VDD   VDD  sg13_lv_pmos w=0.6u  l=0.5u ng=1
 XSVP  VS    SUL   VREF  VSS  sg13_lv_nmos w=0.15u l=2u   ng=1  $ VS precharge, off it leaks under 1 pA

@@ -5,16 +5,16 @@
 * ------------------------------------------------------------------------------
 * unit current source, steered by SEL
 * ------------------------------------------------------------------------------
-.subckt trimunit GATE SEL SELB THR VREF VDD VSS
+.subckt trimunit GATE SEL SELB THR VRTH VDD VSS
 XMS     MID   GATE  VDD   VDD   sg13_lv_pmos  w=1u    l=8u                 $ ITH/18, gm/ID 30, WL 8 for 3 % unit sigma
 XMON    MID   SEL   THR   VSS   sg13_lv_nmos  w=0.3u  l=0.5u               $ passes THR up to 0.6 V at VDD 1.08 V
-XMOFF   MID   SELB  VREF  VSS   sg13_lv_nmos  w=0.3u  l=0.5u               $ dump into VREF, so VREF's current does not move with the code
+XMOFF   MID   SELB  VRTH  VSS   sg13_lv_nmos  w=0.3u  l=0.5u               $ dump into VRTH, so its load does not move with the code
 .ends trimunit
 
 * ------------------------------------------------------------------------------
 * DAC
 * ------------------------------------------------------------------------------
-.subckt trimdac ITH T0 T1 T2 T3 T4 THR VREF VDD VSS
+.subckt trimdac ITH T0 T1 T2 T3 T4 THR VRTH VDD VSS
 
 * ITH input and level shift
 * The NMOS mirror is a self-cascode because a plain L = 20 um pair gains 13 %
@@ -43,44 +43,44 @@ XI4N    T4B   T4    VSS   VSS   sg13_lv_nmos  w=0.3u  l=0.13u
 XI4P    T4B   T4    VDD   VDD   sg13_lv_pmos  w=0.6u  l=0.13u
 
 * bit 0, weight 1
-XU00    GATE  T0    T0B   THR VREF VDD VSS trimunit
+XU00    GATE  T0    T0B   THR VRTH VDD VSS trimunit
 
 * bit 1, weight 2
-XU10    GATE  T1    T1B   THR VREF VDD VSS trimunit
-XU11    GATE  T1    T1B   THR VREF VDD VSS trimunit
+XU10    GATE  T1    T1B   THR VRTH VDD VSS trimunit
+XU11    GATE  T1    T1B   THR VRTH VDD VSS trimunit
 
 * bit 2, weight 4
-XU20    GATE  T2    T2B   THR VREF VDD VSS trimunit
-XU21    GATE  T2    T2B   THR VREF VDD VSS trimunit
-XU22    GATE  T2    T2B   THR VREF VDD VSS trimunit
-XU23    GATE  T2    T2B   THR VREF VDD VSS trimunit
+XU20    GATE  T2    T2B   THR VRTH VDD VSS trimunit
+XU21    GATE  T2    T2B   THR VRTH VDD VSS trimunit
+XU22    GATE  T2    T2B   THR VRTH VDD VSS trimunit
+XU23    GATE  T2    T2B   THR VRTH VDD VSS trimunit
 
 * bit 3, weight 8
-XU30    GATE  T3    T3B   THR VREF VDD VSS trimunit
-XU31    GATE  T3    T3B   THR VREF VDD VSS trimunit
-XU32    GATE  T3    T3B   THR VREF VDD VSS trimunit
-XU33    GATE  T3    T3B   THR VREF VDD VSS trimunit
-XU34    GATE  T3    T3B   THR VREF VDD VSS trimunit
-XU35    GATE  T3    T3B   THR VREF VDD VSS trimunit
-XU36    GATE  T3    T3B   THR VREF VDD VSS trimunit
-XU37    GATE  T3    T3B   THR VREF VDD VSS trimunit
+XU30    GATE  T3    T3B   THR VRTH VDD VSS trimunit
+XU31    GATE  T3    T3B   THR VRTH VDD VSS trimunit
+XU32    GATE  T3    T3B   THR VRTH VDD VSS trimunit
+XU33    GATE  T3    T3B   THR VRTH VDD VSS trimunit
+XU34    GATE  T3    T3B   THR VRTH VDD VSS trimunit
+XU35    GATE  T3    T3B   THR VRTH VDD VSS trimunit
+XU36    GATE  T3    T3B   THR VRTH VDD VSS trimunit
+XU37    GATE  T3    T3B   THR VRTH VDD VSS trimunit
 
 * bit 4, weight 16
-XU40    GATE  T4    T4B   THR VREF VDD VSS trimunit
-XU41    GATE  T4    T4B   THR VREF VDD VSS trimunit
-XU42    GATE  T4    T4B   THR VREF VDD VSS trimunit
-XU43    GATE  T4    T4B   THR VREF VDD VSS trimunit
-XU44    GATE  T4    T4B   THR VREF VDD VSS trimunit
-XU45    GATE  T4    T4B   THR VREF VDD VSS trimunit
-XU46    GATE  T4    T4B   THR VREF VDD VSS trimunit
-XU47    GATE  T4    T4B   THR VREF VDD VSS trimunit
-XU48    GATE  T4    T4B   THR VREF VDD VSS trimunit
-XU49    GATE  T4    T4B   THR VREF VDD VSS trimunit
-XU4A    GATE  T4    T4B   THR VREF VDD VSS trimunit
-XU4B    GATE  T4    T4B   THR VREF VDD VSS trimunit
-XU4C    GATE  T4    T4B   THR VREF VDD VSS trimunit
-XU4D    GATE  T4    T4B   THR VREF VDD VSS trimunit
-XU4E    GATE  T4    T4B   THR VREF VDD VSS trimunit
-XU4F    GATE  T4    T4B   THR VREF VDD VSS trimunit
+XU40    GATE  T4    T4B   THR VRTH VDD VSS trimunit
+XU41    GATE  T4    T4B   THR VRTH VDD VSS trimunit
+XU42    GATE  T4    T4B   THR VRTH VDD VSS trimunit
+XU43    GATE  T4    T4B   THR VRTH VDD VSS trimunit
+XU44    GATE  T4    T4B   THR VRTH VDD VSS trimunit
+XU45    GATE  T4    T4B   THR VRTH VDD VSS trimunit
+XU46    GATE  T4    T4B   THR VRTH VDD VSS trimunit
+XU47    GATE  T4    T4B   THR VRTH VDD VSS trimunit
+XU48    GATE  T4    T4B   THR VRTH VDD VSS trimunit
+XU49    GATE  T4    T4B   THR VRTH VDD VSS trimunit
+XU4A    GATE  T4    T4B   THR VRTH VDD VSS trimunit
+XU4B    GATE  T4    T4B   THR VRTH VDD VSS trimunit
+XU4C    GATE  T4    T4B   THR VRTH VDD VSS trimunit
+XU4D    GATE  T4    T4B   THR VRTH VDD VSS trimunit
+XU4E    GATE  T4    T4B   THR VRTH VDD VSS trimunit
+XU4F    GATE  T4    T4B   THR VRTH VDD VSS trimunit
 
 .ends trimdac

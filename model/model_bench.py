@@ -135,7 +135,7 @@ def block_sweep(bench, servo_output):
     # and a DC current into the input beyond the strip's leakage
     lines = ["* model bench: CSA and shaper at DC", *bench.transistor_includes(),
              f".include {bench.supplies}",
-             "XBIAS  ibias vbpf vbnf vcn vg3 vbl vbl vref ibsh ibd su vdd vss  bias",
+             "XBIAS  ibias vbpf vbnf vcn vg3 vbl vbl vref vrth ibsh ibd su vdd vss  bias",
              "XCSA   in in vcsa irf irf vbl vbpf vbnf vcn vg3 su vdd vss  csa_core",
              "XSH    vcsa vbl vsh vsh vs ibsh vdd vss  shaper",
              "VIBD   vdd ibd 0",
