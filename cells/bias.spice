@@ -4,10 +4,16 @@
 .subckt bias IBIAS VBPF VBNF VCN VG3 VBL VBLG VREF IBSH IBD SU VDD VSS
 
 * reference mirrors
+* XMPB's drain is held at a copy of X by a cascode at M3's density, so M2 and
+* its diode see one VDS whatever the supply. At fast and hot corners near
+* 1.32 V, M2's VDS exceeds the diode's VSG, the cascode leaves saturation and
+* the diode falls back to its plain form.
 XMNB  IBIAS IBIAS VSS   VSS  sg13_lv_nmos w=4u    l=4u   ng=2  $ 1 uA PTAT diode, two M4 fingers
 XCIB  IBIAS VSS   cap_cmim w=18u  l=18u                         $ 0.5 pF, holds the reference line against kicks
-XMNP  VBP   IBIAS VSS   VSS  sg13_lv_nmos w=4u    l=4u   ng=2  $ 1 uA into the PMOS diode
-XMPB  VBP   VBP   SB    VDD  sg13_lv_pmos w=1.25u l=2u   ng=1  $ one M2 finger on 14 resistor units, so M2 is 14 times
+XMNP  NP    IBIAS VSS   VSS  sg13_lv_nmos w=4u    l=4u   ng=2  $ 1 uA into the PMOS diode
+XMNPC VBP   VCN   NP    VSS  sg13_lv_nmos w=16u   l=1u   ng=8  $ quarter of M5's density, NP 40 mV above M4's drain
+XMPB  XB    VBP   SB    VDD  sg13_lv_pmos w=1.25u l=2u   ng=1  $ one M2 finger on 14 resistor units, so M2 is 14 times
+XMPBC VBP   VG3D  XB    VDD  sg13_lv_pmos w=8u    l=1u   ng=8  $ M3's density, so XB copies X and both see one VDS
 XMNQ  VBQ   IBIAS VSS   VSS  sg13_lv_nmos w=4u    l=4u   ng=2  $ 1 uA into the plain PMOS diode
 XMPQ  VBQ   VBQ   VDD   VDD  sg13_lv_pmos w=1.25u l=2u   ng=1  $ undegenerated, for the feeds below
 XRB1  VDD   NB1   VSS        rhigh w=1u l=7.35u
@@ -27,26 +33,27 @@ XRB14 NB13  SB    VSS        rhigh w=1u l=7.35u
 
 * CSA bias filters
 * M2 and M4 copy the reference 14 and 2 times over and would carry its noise
-* that much larger, so their gate lines are filtered near 5 kHz. The VBPF
-* capacitors are thick-oxide PMOS, because thin oxide leaks 3 to 10 nA a
-* device at 0.7 V, which dropped tens of mV across the filter and moved VBPF for
-* hundreds of microseconds after the start-up bypass opened.
-XRFP1  VBP   VDD   FP1   VSS  sg13_lv_nmos w=0.15u l=20u  ng=1  $ five in series, 3 to 10 MOhm
-XRFP2  FP1   VDD   FP2   VSS  sg13_lv_nmos w=0.15u l=20u  ng=1
-XRFP3  FP2   VDD   FP3   VSS  sg13_lv_nmos w=0.15u l=20u  ng=1
-XRFP4  FP3   VDD   FP4   VSS  sg13_lv_nmos w=0.15u l=20u  ng=1
-XRFP5  FP4   VDD   VBPF  VSS  sg13_lv_nmos w=0.15u l=20u  ng=1
+* that much larger, so their gate lines are filtered near 5 and 10 kHz. The
+* series resistors are rhigh rather than MOS channels on VDD, because thin-oxide
+* gate current of a few nA a device flowed out through the chain and lifted
+* VBNF by 18 to 46 mV at ff_hot, more at the higher supply. The VBPF capacitors
+* are thick-oxide PMOS for the same reason.
+XRFP1  VBP   FP1   VSS       rhigh w=0.5u l=367.5u               $ five in series, 5 MOhm
+XRFP2  FP1   FP2   VSS       rhigh w=0.5u l=367.5u
+XRFP3  FP2   FP3   VSS       rhigh w=0.5u l=367.5u
+XRFP4  FP3   FP4   VSS       rhigh w=0.5u l=367.5u
+XRFP5  FP4   VBPF  VSS       rhigh w=0.5u l=367.5u
 XCFP1  VDD   VBPF  VDD   VDD  sg13_hv_pmos w=31u   l=10u  ng=1  $ 6 pF of gate oxide in all, inverted, no leakage
 XCFP2  VDD   VBPF  VDD   VDD  sg13_hv_pmos w=31u   l=10u  ng=1
 XCFP3  VDD   VBPF  VDD   VDD  sg13_hv_pmos w=31u   l=10u  ng=1
 XCFP4  VDD   VBPF  VDD   VDD  sg13_hv_pmos w=31u   l=10u  ng=1
 XCFP5  VDD   VBPF  VDD   VDD  sg13_hv_pmos w=31u   l=10u  ng=1
 XCFP6  VDD   VBPF  VDD   VDD  sg13_hv_pmos w=31u   l=10u  ng=1
-XRFN1  IBIAS VDD   FN1   VSS  sg13_lv_nmos w=0.15u l=20u  ng=1  $ five in series, 2 to 4 MOhm
-XRFN2  FN1   VDD   FN2   VSS  sg13_lv_nmos w=0.15u l=20u  ng=1
-XRFN3  FN2   VDD   FN3   VSS  sg13_lv_nmos w=0.15u l=20u  ng=1
-XRFN4  FN3   VDD   FN4   VSS  sg13_lv_nmos w=0.15u l=20u  ng=1
-XRFN5  FN4   VDD   VBNF  VSS  sg13_lv_nmos w=0.15u l=20u  ng=1
+XRFN1  IBIAS FN1   VSS       rhigh w=0.5u l=220.5u               $ five in series, 3 MOhm
+XRFN2  FN1   FN2   VSS       rhigh w=0.5u l=220.5u
+XRFN3  FN2   FN3   VSS       rhigh w=0.5u l=220.5u
+XRFN4  FN3   FN4   VSS       rhigh w=0.5u l=220.5u
+XRFN5  FN4   VBNF  VSS       rhigh w=0.5u l=220.5u
 XCFN  VBNF  VSS   cap_cmim w=58u  l=58u                         $ 5 pF, no oxide leakage on the NMOS line
 
 * filter bypass at start-up
@@ -60,6 +67,14 @@ XSBN  IBIAS SU    VBNF  VSS  sg13_lv_nmos w=1u    l=0.5u ng=1
 XMPC  VCN   VBQ   VDD   VDD  sg13_lv_pmos w=1.25u l=2u   ng=1  $ about 1 uA feed
 XMNC  VCN   VCN   VSS   VSS  sg13_lv_nmos w=1u    l=8u   ng=1  $ weak W/L lifts VCN so M4 keeps 0.12 V
 
+* block cascode gate
+* An uncascoded 4 um copy of XMNB gained 9 to 21 % from its larger VDS, and
+* 7 to 11 % more from 1.08 to 1.32 V. Two diodes in series, at the densities of
+* XMNB and of the block cascodes, hold the block sinks at XMNB's own VDS.
+XMPK  VCB   VBQ   VDD   VDD  sg13_lv_pmos w=0.6u  l=4u   ng=1  $ 240 nA feed
+XMNK  VCB   VCB   NK    VSS  sg13_lv_nmos w=1u    l=1u   ng=1  $ the block cascodes' density
+XMNKB NK    NK    VSS   VSS  sg13_lv_nmos w=1u    l=4u   ng=1  $ XMNB's density
+
 * fold cascode gate
 * A half-density replica of the level-shift follower, so X follows the
 * shifted CSA output and M2 keeps its VDS at ss_cold.
@@ -67,9 +82,18 @@ XMPG  VG3   VBQ   VDD   VDD  sg13_lv_pmos w=0.6u  l=8u   ng=1  $ 120 nA feed
 XMNG  VG3   VG3   VSS   VSS  sg13_lv_nmos w=5u    l=1u   ng=2  $ the follower's device at half its density
 XCG3  VG3   VSS   cap_cmim w=13u  l=13u                         $ 0.25 pF
 
+* twin of VG3 for XMPBC
+* With XMPBC on VG3 itself, the operating point was not solved at ff_cold with
+* the extracted core, so the diode's cascode has a twin of its own.
+XMPGD VG3D  VBQ   VDD   VDD  sg13_lv_pmos w=0.6u  l=8u   ng=1  $ 120 nA feed, as XMPG
+XMNGD VG3D  VG3D  VSS   VSS  sg13_lv_nmos w=5u    l=1u   ng=2  $ as XMNG
+
 * block currents
-XMSH  IBSH  IBIAS VSS   VSS  sg13_lv_nmos w=1u    l=4u   ng=1  $ 250 nA PTAT sunk from the shaper
-XMDI  IBD   IBIAS VSS   VSS  sg13_lv_nmos w=0.8u  l=4u   ng=1  $ 200 nA PTAT sunk from the discriminator
+XMSH  NSH   IBIAS NSS   VSS  sg13_lv_nmos w=2u    l=4u   ng=1  $ 250 nA PTAT sunk from the shaper, two XMNB fingers in series
+XMSS  NSS   IBIAS VSS   VSS  sg13_lv_nmos w=2u    l=4u   ng=1  $ a 1 um finger lost 15 % against XMNB's 2 um at ss_cold
+XMSHC IBSH  VCB   NSH   VSS  sg13_lv_nmos w=1u    l=1u   ng=1  $ 0.25 uA/um, as XMNK
+XMDI  NDI   IBIAS VSS   VSS  sg13_lv_nmos w=0.8u  l=4u   ng=1  $ 200 nA PTAT sunk from the discriminator
+XMDIC IBD   VCB   NDI   VSS  sg13_lv_nmos w=0.8u  l=1u   ng=1  $ 0.25 uA/um, as XMNK
 
 * VBL replica of the CSA input branch, one seventh of the current
 * The sink is a single device on VBNF, because VBL sits at M1's VGS and has no

@@ -41,7 +41,7 @@ XMS1  Z1    N2    VSS   VSS  sg13_lv_nmos w=16u   l=20u  ng=4
 XMC1  VSH   VCN   Z1    VSS  sg13_lv_nmos w=32u   l=2u   ng=8  $ keeps Z1 at Z2, VSH must stay above about 0.2 V
 
 * integrating capacitor
-XC2   VSH   VSS   cap_cmim w=18.2u l=18.2u                       $ 0.51 pF, tau2 = C / gm_fb near 0.6 us, centres the peaking
+XC2   VSH   VSS   cap_cmim w=16.2u l=16.2u                       $ 0.41 pF, tau2 = C / gm_fb near 0.45 us, centres the peaking
 
 * wire loads
 XWSH  VSH   VSS   cparasitic c=5f
