@@ -1,4 +1,6 @@
-* rate: 50 periodic 8 keV pulses at 200 kHz, threshold at half amplitude
+*******************************************************************************
+* rate.sp   50 pulses at 200 kHz, threshold at half amplitude
+*******************************************************************************
 .include cells/channel.spice
 .include benches/frontend.inc
 
@@ -22,7 +24,7 @@ VINJ    injs    0       pwl(0 0 20u 0 20.01u {vstep} 60u {vstep} 60.01u {2*vstep
 + 290.01u {48*vstep} 295u {48*vstep} 295.01u {49*vstep} 300u {49*vstep} 300.01u {50*vstep} 305u {50*vstep}
 + 305.01u {51*vstep})
 
-.save v(xdut.vsh) v(xdut.thr) v(xdut.vref) v(out) v(vdd) i(vbias) v(inj) v(in)
+.save v(xdut.vsh) v(xdut.thr) v(out) v(vdd) i(vbias) v(inj) v(in)
 .control
 set num_threads=1
 
@@ -30,57 +32,83 @@ set num_threads=1
 let supply_dc = @vdd[dc]
 set supply_dc = $&supply_dc
 
-* isolated pulse, then THR at two values of ITH
-* THR - VREF is linear in ITH. VREF itself moves with ITH, but the baseline
-* servo holds VSH on VREF only over milliseconds, so the solve is made on
-* THR - VREF and the baseline's own distance from VREF.
-alterparam ith_step = 0.5
-alterparam ith_time = 40u
+* ======================================================================
+* threshold search
+* ======================================================================
+* Each step runs the train deck up to its first train pulse, so THR and the
+* baseline are taken exactly as the train run takes them, with the tail of
+* the isolated pulse still in the baseline. ITH moves by secant steps on the
+* error until it is within 0.25 mV, leaving room for the train run's own
+* time steps inside the 1 mV of the row.
+let tolerance = 0.25m
+let steps_max = 8
+let ith_now = 40n
+let ith_last = 0
+let err_last = 0
+let converged = 0
+let k = 0
+while k < steps_max
+  set ith_now = $&ith_now
+  alterparam ith = $ith_now
+  reset
+  alter @vdd[pwl] = [ 0 $supply_dc 1 $supply_dc ]
+  tran 0.2u 59u
+  meas tran base_search avg v(xdut.vsh) from=10u to=20u
+  meas tran peak_search max v(xdut.vsh) from=20u to=35u
+  meas tran thr_search avg v(xdut.thr) from=45u to=59u
+  meas tran base_late avg v(xdut.vsh) from=45u to=59u
+  let amp_search = peak_search - base_search
+  let err_now = thr_search - base_late - amp_search/2
+  echo "search step $&k at ITH $&ith_now A, threshold off by $&err_now V"
+  let k = k + 1
+  if abs(err_now) lt tolerance
+    let converged = 1
+    break
+  end
+
+  * first step as if THR stood above the baseline in proportion to ITH
+  if k eq 1
+    let ith_next = ith_now*(1 - err_now/(thr_search - base_late))
+  else
+    let ith_next = ith_now - err_now*(ith_now - ith_last)/(err_now - err_last)
+  end
+  if ith_next le 5n or ith_next ge 200n
+    echo "error: the threshold search left 5 to 200 nA at $&ith_next A"
+    quit 1
+  end
+  let ith_last = ith_now
+  let err_last = err_now
+  let ith_now = ith_next
+end
+if converged eq 0
+  echo "error: the threshold search did not come within 0.25 mV in $&steps_max steps"
+  quit 1
+end
+set ith_set = $&ith_now
+
+* ======================================================================
+* train of 50 pulses
+* ======================================================================
+alterparam ith = $ith_set
 reset
 alter @vdd[pwl] = [ 0 $supply_dc 1 $supply_dc ]
-tran 0.1u 55u
+tran 0.2u 312u
 meas tran base avg v(xdut.vsh) from=10u to=20u
 meas tran peak max v(xdut.vsh) from=20u to=35u
-meas tran thr_low avg v(xdut.thr) from=32u to=40u
-meas tran thr_high avg v(xdut.thr) from=50u to=55u
-meas tran ref_low avg v(xdut.vref) from=32u to=40u
-meas tran ref_high avg v(xdut.vref) from=50u to=55u
-meas tran ref_base avg v(xdut.vref) from=10u to=20u
+meas tran thr_run avg v(xdut.thr) from=45u to=59u
+meas tran base_run avg v(xdut.vsh) from=45u to=59u
+meas tran supply avg v(vdd) from=45u to=59u
 meas tran leak_avg avg i(vbias) from=10u to=20u
 meas tran inj_before find v(inj) at=19.9u
 meas tran inj_after find v(inj) at=35u
 meas tran in_before find v(in) at=19.9u
 meas tran in_after find v(in) at=35u
 let amp = peak - base
-let above_low = thr_low - ref_low
-let above_high = thr_high - ref_high
-let above_set = amp/2 + base - ref_base
-let ith_set = 40n + (above_set - above_low)*20n/(above_high - above_low)
+let thr_err_mv = (thr_run - base_run - amp/2)*1e3
+let thr_err_abs_mv = abs(thr_err_mv)
 let det_leak_pa = -leak_avg*1e12
 let cinj_sim = @c.xcinj.c1[capacitance]
 let q_inj_e = cinj_sim*(inj_after - inj_before - in_after + in_before)/1.602176634e-19
-set base = $&base
-set amp = $&amp
-set ith_set = $&ith_set
-set det_leak_pa = $&det_leak_pa
-set q_inj_e = $&q_inj_e
-
-* a solved current outside the DAC's range voids the run
-if ith_set le 5n or ith_set ge 200n
-  echo "error: solved ITH $&ith_set A lies outside 5 to 200 nA"
-  quit 1
-end
-alterparam ith_step = 0
-alterparam ith = $ith_set
-reset
-
-* train of 50 pulses
-alter @vdd[pwl] = [ 0 $supply_dc 1 $supply_dc ]
-tran 0.2u 312u
-meas tran thr_run avg v(xdut.thr) from=45u to=59u
-meas tran base_run avg v(xdut.vsh) from=45u to=59u
-meas tran supply avg v(vdd) from=45u to=59u
-let thr_err_mv = (thr_run - base_run - $amp/2)*1e3
 
 * rising edges of OUT in the train window
 let window = (time gt 59u) and (time lt 312u)
@@ -97,7 +125,7 @@ while k < 50
   let t_from = 60u + k*5u
   let t_to = t_from + 5u
   meas tran pk max v(xdut.vsh) from=$&t_from to=$&t_to
-  let deviation = abs(pk - base_run - $amp)/$amp*100
+  let deviation = abs(pk - base_run - amp)/amp*100
   if deviation > worst
     let worst = deviation
   end
@@ -105,14 +133,15 @@ while k < 50
 end
 let peak_dev_pct = worst
 let ith_na = $ith_set*1e9
-let amplitude_mv = $amp*1e3
+let amplitude_mv = amp*1e3
 
 echo "counts = $&counts"
 echo "peak_dev_pct = $&peak_dev_pct"
 echo "ith_na = $&ith_na"
 echo "thr_err_mv = $&thr_err_mv"
+echo "thr_err_abs_mv = $&thr_err_abs_mv"
 echo "amplitude_mv = $&amplitude_mv"
-echo "det_leak_pa = $det_leak_pa"
-echo "q_inj_e = $q_inj_e"
+echo "det_leak_pa = $&det_leak_pa"
+echo "q_inj_e = $&q_inj_e"
 .endc
 .end

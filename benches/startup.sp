@@ -1,25 +1,66 @@
-* startup: settling of the channel baseline from a supply ramp
+*******************************************************************************
+* startup.sp   baseline settling from a supply ramp
+*******************************************************************************
 .include cells/channel.spice
 .include benches/frontend.inc
 
 VINJ    injs    0       0
 
-.save v(xdut.vsh) v(irf) v(xdut.vcsa) v(out) v(in)
+* A true operating point holds MARK at its dc value of 1 V. The transient op
+* that ngspice falls back to after a failed one sees the waveform instead, 0 V.
+VMARK   mark    0       dc 1 pwl(0 0 1 0)
+
+.save v(xdut.vsh) v(xdut.vref) v(irf) v(xdut.vcsa) v(out) v(in) v(mark)
 .control
 set num_threads=1
 
-* the chip's start-up sequence runs after the ramp
+* ======================================================================
+* final state
+* ======================================================================
+* The start-up lines sit in their final state at startup = 0, and the
+* operating point sees the supply's dc value.
+op
+if v(mark) lt 0.999
+  echo "error: the operating point fell back to a transient op"
+  quit 1
+end
+let vsh_final = v(xdut.vsh)
+let op_balance_mv = (v(xdut.vsh) - v(xdut.vref))*1e3
+set vsh_final = $&vsh_final
+set op_balance_mv = $&op_balance_mv
+
+* ======================================================================
+* start-up transient
+* ======================================================================
+* The run lasts four times the row's 500 us, because the servo removes the
+* kick at the end of its boost over about 1.2 ms.
 alterparam startup = 1
 reset
-tran 0.2u 700u uic
-meas tran vsh_final  avg v(xdut.vsh) from=600u to=700u
+set run_end = 2e-3
+tran 0.2u $run_end uic
+
+* last entry into the 1 mV band
+* A run that ends outside the band reports its own length, so that a
+* settling too slow for the run still fails the row.
 let band = 1m
-let above = v(xdut.vsh) - vsh_final
-let outside = abs(above) - band
-meas tran settle_s when outside=0 cross=last
-let settle_us = settle_s*1e6
-meas tran vgf_final find v(irf) at=700u
+let outside = abs(v(xdut.vsh) - $vsh_final) - band
+let n = length(outside)
+let vsh_end = v(xdut.vsh)[n-1]
+let end_balance_mv = (vsh_end - v(xdut.vref)[n-1])*1e3
+if outside[n-1] ge 0
+  let settle_us = $run_end*1e6
+else
+  meas tran settle_s when outside=0 cross=last
+  let settle_us = settle_s*1e6
+end
+let end_offset_mv = (vsh_end - $vsh_final)*1e3
+let vsh_final_mv = $vsh_final*1e3
+
 echo "settle_us = $&settle_us"
+echo "end_offset_mv = $&end_offset_mv"
+echo "vsh_final_mv = $&vsh_final_mv"
+echo "op_balance_mv = $op_balance_mv"
+echo "end_balance_mv = $&end_balance_mv"
 wrdata startup.dat v(irf) v(xdut.vsh) v(xdut.vcsa) v(in)
 .endc
 .end
