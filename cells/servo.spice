@@ -38,7 +38,7 @@ XBUC  BU    IBSH  VDD   VDD  sg13_lv_pmos w=1u    l=20u  ng=1  $ 10 nA, one shap
 * ff_hot while the mirror's charge does the reverse, so about 1 mV is left at
 * both ends.
 XCBG  BG    VDD   cap_cmim w=30u  l=30u                         $ 1.35 pF beside XMTB's gate
-XCCV  BG    VS    cap_cmim w=4.1u l=4.1u                        $ 25 fF, 0.3 to 0.45 V on BG gives 8 to 11 fC
+XCCV  BG    VS    cap_cmim w=3.95u l=3.95u                       $ 23 fF, 0.3 to 0.45 V on BG gives 7 to 10 fC
 XBIN  SBN   SB    VSS   VSS  sg13_lv_nmos w=0.3u  l=0.5u ng=1
 XBIP  SBN   SB    VDD   VDD  sg13_lv_pmos w=0.6u  l=0.5u ng=1
 XSVP  VS    SUL   VREF  VSS  sg13_lv_nmos w=0.15u l=2u   ng=1  $ VS precharge, off it leaks under 1 pA
