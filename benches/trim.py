@@ -46,11 +46,16 @@ CHARGE_LIMIT  = 0.01          # charge read from the waveform against the progra
 ITH_START     = 40e-9
 ITH_REFINE    = 3             # secant steps on the nominal THR, at most
 ITH_TOLERANCE = 0.1e-3        # THR against half the photon, V
+OP_CHECK      = 10e-6         # quiet transient from each operating point
+OP_DRIFT      = 50e-6         # movement allowed over it, V
 
 # ngspice's own settings, then longer gmin and source stepping
 SOLVER_PATHS  = ((), ("option itl1=400 gminsteps=60 srcsteps=60",))
 
 VECTORS = ["v(out)", "v(xdut.vsh)", "v(xdut.thr)", "v(inj)", "v(in)", "i(vbias)"]
+
+# nodes of the operating point, checked for movement
+OP_NODES = {"thr": "v(xdut.thr)", "baseline": "v(xdut.vsh)", "input": "v(in)", "out": "v(out)"}
 
 CINJ_DEVICE = "@c.xcinj.c1[capacitance]"
 
@@ -69,6 +74,7 @@ class Bench(lib.SignoffRun):
         self.spiceinit = lib.spiceinit(root)
         self.nominal = self.folder / "trim_nominal_header.spice"
         self.nominal.write_text(lib.nominal_header(self.header.read_text()))
+        self.nodeset = self.folder / "trim_nodeset.inc"
         self.sessions = 0
         self.transients = 0
         self.retries = 0
@@ -79,10 +85,11 @@ class Bench(lib.SignoffRun):
 class Session:
     # One ngspice process on one header, driven through its pipe, so the kit is loaded
     # once and the next staircase can follow from the last one.
-    def __init__(self, bench, name, header, spacing):
+    def __init__(self, bench, name, header, spacing, nodeset=None):
         self.bench = bench
         self.header = header
         self.spacing = spacing
+        self.nodeset = nodeset
         bench.sessions += 1
         self.name = f"trim_{bench.sessions:02d}_{name}"
         self.deck = bench.folder / f"{self.name}.sp"
@@ -127,6 +134,8 @@ class Session:
         includes = [self.header, bench.netlist, bench.channel, bench.frontend]
         lines = [f"* trim {self.name}"]
         lines += [f".include {path}" for path in includes]
+        if self.nodeset is not None:
+            lines.append(f".include {self.nodeset}")
         lines += [f".param ith = {ITH_START:.6e}", f".param trim = {lib.CODE_MID}"]
         lines += [f".param q{index} = 0" for index in range(1, PULSES + 1)]
         lines += [
@@ -177,18 +186,38 @@ class Session:
         self.checked(lines)
 
     def operating_point(self, ith, code):
+        # The point is the first instant of a short quiet transient, and its last instant
+        # must agree, so that a false solution fails here rather than in a threshold.
         # A point that gmin and source stepping cannot reach is tried again on the
-        # other solver paths.
+        # other solver paths. The check runs at the finer step, because a stall there has
+        # no retry of its own.
+        run = f"tran {PRINT_STEP:.3e} {OP_CHECK:.3e} 0 {STAIR_STEPS[-1]:.3e}"
+        lines = [f"let {edge}_{name} = {vector}[{index}]" for name, vector in OP_NODES.items()
+                 for edge, index in (("start", "0"), ("end", f"length({vector})-1"))]
+        names = [f"{edge}_{name}" for name in OP_NODES for edge in ("start", "end")]
         for attempt, options in enumerate(SOLVER_PATHS, 1):
             self.prepare(ith, code, [0.0] * PULSES)
             try:
-                text = self.checked([*options, "op", "print v(xdut.thr) v(xdut.vsh)"])
+                text = self.checked([*options, "delete all", run, *lines, "print " + " ".join(names)])
                 break
             except MeasureError as error:
                 if not lib.unsolved(str(error)) or attempt == len(SOLVER_PATHS):
                     raise
                 self.bench.resolved += 1
-        return {"thr": lib.log_value(text, "v(xdut.thr)"), "baseline": lib.log_value(text, "v(xdut.vsh)")}
+        start = {name: lib.log_value(text, f"start_{name}") for name in OP_NODES}
+        end = {name: lib.log_value(text, f"end_{name}") for name in OP_NODES}
+        try:
+            return lib.check_settled(start, end, OP_DRIFT, OP_CHECK)
+        except MeasureError as error:
+            raise MeasureError(f"{self.deck.name}: ITH {ith * 1e9:.3f} nA, code {code}: {error}") from None
+
+    def write_nodeset(self, ith, code, path):
+        # every node of this operating point, as the start of another header's own
+        self.prepare(ith, code, [0.0] * PULSES)
+        self.checked(["save all", "op"])
+        values = lib.operating_point_values(self.checked(["print all"]))
+        path.write_text(f"* operating point of {self.name}\n" + lib.nodeset_lines(values))
+        return len(values)
 
     def transient(self, label, ith, code, charges, steps, extra=None):
         # Pulse by pulse, the run pauses before the next pulse arrives and ends extra pulses
@@ -341,11 +370,22 @@ def run_staircase(session, label, ith, code, charges, extra):
         except MeasureError as error:
             raise type(error)(f"{segment}: {error}") from None
         drifts.append(staircase_drift(data, times))
-        state = state or quiet
+        if state is None:
+            state = quiet
+            state["tpeak"] = first_peaking(data, times, counts, session.spacing, quiet["baseline"])
+            state["tpeak_charge"] = delivered[0]
         if extra is not None and len(times) < len(part):
             break
     state["drift"] = max(drifts)
     return counts, delivered, state
+
+
+def first_peaking(data, times, counts, spacing, baseline):
+    # peaking time of the first pulse, where it stayed below the threshold
+    if counts[0]:
+        return None
+    stop = min(times[0] + spacing - PAUSE_GUARD, data["time"][-1])
+    return lib.peaking_time(data["time"], data["v(xdut.vsh)"], baseline, times[0], RISE, stop)
 
 
 def staircase_drift(data, times):
@@ -441,16 +481,21 @@ def main():
     started = time.monotonic()
     bench = Bench()
 
+    # The sample starts from the nominal operating point, because a few samples' own
+    # operating points are reached by no gmin or source stepping from zero.
     with Session(bench, "nominal", bench.nominal, TAIL_RUN) as nominal:
         ith, photon = global_ith(nominal)
+        nodes = nominal.write_nodeset(ith, lib.CODE_MID, bench.nodeset)
     gain = photon["gain"]
 
-    with Session(bench, "sample", bench.header, photon["spacing"]) as sample:
+    with Session(bench, "sample", bench.header, photon["spacing"], bench.nodeset) as sample:
         # mid-scale, predicted from the sample's own operating point
         quiet = {lib.CODE_MID: sample.operating_point(ith, lib.CODE_MID)}
         predicted = lib.predicted_threshold(quiet[lib.CODE_MID]["thr"], quiet[lib.CODE_MID]["baseline"], gain)
         measured = {}
         measured[lib.CODE_MID], state = threshold(sample, "code_16", ith, lib.CODE_MID, predicted, SAMPLE_SPAN)
+        if state["tpeak"] is None:
+            raise MeasureError("code_16: the first pulse of the fine staircase fired, so it gives no peaking time")
         untrimmed = measured[lib.CODE_MID]
 
         # DAC step toward the target, from the THR of two codes at their operating
@@ -475,6 +520,7 @@ def main():
         "q_inj_e":           photon["charge"],
         "det_leak_pa":       state["leak"] * 1e12,
         "spacing_us":        photon["spacing"] * 1e6,
+        "tpeak_us":          state["tpeak"] * 1e6,
     }
     print(lib.format_figures(figures))
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -482,6 +528,9 @@ def main():
           f"with the finer step, {bench.resolved} on another solver path, {usage.ru_utime + usage.ru_stime:.1f} core-s in ngspice, "
           f"{time.monotonic() - started:.0f} s in all, baseline drift {state['drift'] * 1e3:.3f} mV "
           f"in one mid-scale transient", file=sys.stderr)
+    print(f"trim: sample started from a nodeset of {nodes} nominal node voltages, peaking time "
+          f"{state['tpeak'] * 1e6:.4f} us on a pulse of {state['tpeak_charge']:.0f} e below the threshold",
+          file=sys.stderr)
 
 
 if __name__ == "__main__":

@@ -50,12 +50,19 @@ def require_files(*paths):
             raise MeasureError(f"{path} is missing")
 
 
+def kit_root():
+    root = os.environ.get("PDK_ROOT", "").strip()
+    if not root:
+        raise MeasureError("PDK_ROOT is not set: it must name the folder that holds ihp-sg13g2")
+    return Path(root)
+
+
 def spiceinit(root, settings=()):
     # The decks include their neighbours by paths from the project root, while ngspice
     # runs in the run folder, so the root goes on the include search path. setcs keeps
     # its case, because set lowers it and a clone in a folder with capitals then finds
     # nothing.
-    models = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
+    models = kit_root() / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
     lines = [f"osdi '{models / name}'" for name in KIT_MODELS]
     lines += list(settings) + [f"setcs sourcepath = ( {root} )"]
     return "\n".join(lines) + "\n"
@@ -123,6 +130,40 @@ def log_repeated(text, name):
 def unsolved(message):
     # an operating point that no stepping reached
     return bool(re.search(r"source stepping failed|transient op started", message, re.IGNORECASE))
+
+
+def operating_point_values(text):
+    # every node voltage of a `print all` after an operating point, without the
+    # branch currents and the devices' internal nodes, whose names hold a '#'
+    pattern = re.compile(r"^\s*([^\s=#]+)\s*=\s*(\S+)\s*$", re.MULTILINE)
+    values = {}
+    for name, field in pattern.findall(text):
+        try:
+            value = float(field)
+        except ValueError:
+            raise MeasureError(f"operating point gives {name} as {field!r}") from None
+        if not math.isfinite(value):
+            raise MeasureError(f"operating point gives {name} as {field!r}")
+        values[name] = value
+    if not values:
+        raise MeasureError("operating point holds no node voltage")
+    return values
+
+
+def nodeset_lines(values):
+    return "".join(f".nodeset v({name}) = {value:.9e}\n" for name, value in sorted(values.items()))
+
+
+def check_settled(start, end, limit, span):
+    # a state that a transient from it leaves was no operating point
+    if set(start) != set(end):
+        raise MeasureError("operating point check compares different nodes")
+    moved = {name: abs(end[name] - start[name]) for name in start}
+    worst = max(moved, key=moved.get)
+    if moved[worst] > limit:
+        raise MeasureError(f"operating point is not settled: {worst} moved {moved[worst] * 1e3:.3f} mV "
+                           f"in {span * 1e6:.0f} us from it")
+    return start
 
 
 def check_log(text):
@@ -350,6 +391,27 @@ def nearest_code(target, threshold_mid, step):
     offset = (target - threshold_mid) / step
     code = CODE_MID + int(math.copysign(math.floor(abs(offset) + 0.5), offset))
     return min(max(code, CODE_MIN), CODE_MAX)
+
+
+def peaking_time(time, signal, baseline, start, rise, stop):
+    # from the middle of the injection edge to the middle of the 99.5 % points of the peak
+    part_time, part = window(time, signal, start, stop)
+    top = int(np.argmax(part))
+    height = part[top] - baseline
+    if height <= 0:
+        raise MeasureError("no pulse above the baseline")
+    level = baseline + 0.995 * height
+    if top == 0 or top == len(part) - 1:
+        raise MeasureError("pulse peak lies at the edge of its window")
+    below = np.nonzero(part[:top] < level)[0]
+    after = np.nonzero(part[top:] < level)[0]
+    if len(below) == 0 or len(after) == 0:
+        raise MeasureError("pulse peak is not inside its window")
+    crossings = []
+    for index in (below[-1], top + after[0] - 1):
+        fraction = (level - part[index]) / (part[index + 1] - part[index])
+        crossings.append(part_time[index] + fraction * (part_time[index + 1] - part_time[index]))
+    return float(0.5 * (crossings[0] + crossings[1]) - (start + 0.5 * rise))
 
 
 def tail_settled(time, signal, baseline, start, limit):

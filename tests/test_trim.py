@@ -608,6 +608,7 @@ GAIN, BASELINE, VREF, RTH, UNITS, TAU, RISE = 30e-6, 0.45, 0.40, 150e3, 70, 1e-6
 deck = Path(sys.argv[-1]).read_text()
 header = Path(re.search(r"^\.include (\S+)", deck, re.M).group(1)).read_text()
 sample = "_mismatch" in header
+nodeset = "trim_nodeset.inc" in deck
 scale = 0.996 if sample else 1.0
 offset = 200 * GAIN if sample else 0.0
 params = {name: float(value) for name, value in re.findall(r"^\.param (\w+) = (\S+)", deck, re.M)}
@@ -615,6 +616,9 @@ pending = {}
 source = re.findall(r"([0-9.]+)u (0|\{(q\d+)\*echarge/cinj\})", deck)
 wave, pause, now = None, None, None
 option_seen = False
+
+def threshold():
+    return VREF + RTH * params["ith"] * (1 + params["trim"] / UNITS)
 
 def channel(stop):
     levels = [(float(when) * 1e-6, params[name] if name else 0.0) for when, _, name in source]
@@ -625,7 +629,7 @@ def channel(stop):
     time = np.unique(np.round(np.concatenate(
         [time, [when + part * RISE for when, _ in edges for part in (0.0, 0.5, 1.0)]]) * 1e12) / 1e12)
     time = time[time <= stop]
-    thr = VREF + RTH * params["ith"] * (1 + params["trim"] / UNITS)
+    thr = threshold()
     vsh = np.full_like(time, BASELINE)
     out = np.zeros_like(time)
     inj = np.zeros_like(time)
@@ -679,6 +683,17 @@ for line in sys.stdin:
         print("cinj_deck = 1.0e-14", flush=True)
     elif words[0] == "resume":
         now = wave["time"][-1] if pause is None else wave["time"][np.argmax(wave["time"] > pause)]
+    elif words[0] == "print" and words[1] == "all":
+        thr = threshold()
+        print(f"in = 2.8e-01\nxdut.thr = {thr:.9e}\nxdut.vsh = {BASELINE:.9e}\nvdd#branch = -2.6e-05\n"
+              f"n.xdut.xmn.nsg13_lv_nmos#bi = 0.0e+00\nxdut.xbias.xrf1.dt = -2.0e+01", flush=True)
+    elif words[0] == "print" and words[1].startswith("start_"):
+        thr = threshold()
+        nodes = {"thr": thr, "baseline": BASELINE, "input": 0.28, "out": 0.0}
+        for name in words[1:]:
+            edge, node = name.split("_", 1)
+            moved = MOVED if edge == "end" and node == "baseline" else 0.0
+            print(f"{name} = {nodes[node] + moved:.9e}", flush=True)
     elif words[0] == "print" and wave is None and words[1] != "v(xdut.thr)":
         print("Error: no such vector " + words[1], flush=True)
     elif words[0] == "print" and words[1] == "maximum(v(out))":
@@ -686,7 +701,7 @@ for line in sys.stdin:
     elif words[0] == "print" and words[1].startswith("@c"):
         print(f"@c.xcinj.c1[capacitance] = {scale * 1e-14:.9e}", flush=True)
     elif words[0] == "print":
-        thr = VREF + RTH * params["ith"] * (1 + params["trim"] / UNITS)
+        thr = threshold()
         print(f"v(xdut.thr) = {thr:.9e}\nv(xdut.vsh) = {BASELINE:.9e}", flush=True)
     elif words[0] == "wrdata":
         names = words[2:]
@@ -699,8 +714,9 @@ for line in sys.stdin:
 """
 
 
-def behavioural_channel(stall="False", unsolved="False"):
-    return FAKE_CHANNEL.replace("if STALL:", f"if {stall}:").replace("if UNSOLVED:", f"if {unsolved}:")
+def behavioural_channel(stall="False", unsolved="False", moved="0.0"):
+    channel = FAKE_CHANNEL.replace("if STALL:", f"if {stall}:").replace("if UNSOLVED:", f"if {unsolved}:")
+    return channel.replace("MOVED if", f"({moved}) if")
 
 
 def run_command(fake_bench, capsys, channel):
@@ -736,9 +752,9 @@ def test_command_on_a_behavioural_channel(fake_bench, capsys):
 
 def test_command_refines_ith_on_a_bent_thr(fake_bench, capsys):
     bent = behavioural_channel().replace(
-        "thr = VREF + RTH * params[\"ith\"] * (1 + params[\"trim\"] / UNITS)",
-        "thr = VREF + RTH * params[\"ith\"] * (1 + params[\"trim\"] / UNITS) - 2.0 * (RTH * params[\"ith\"]) ** 2")
-    assert bent.count("2.0 * (RTH") == 2
+        "return VREF + RTH * params[\"ith\"] * (1 + params[\"trim\"] / UNITS)",
+        "return VREF + RTH * params[\"ith\"] * (1 + params[\"trim\"] / UNITS) - 2.0 * (RTH * params[\"ith\"]) ** 2")
+    assert bent.count("2.0 * (RTH") == 1
     figures, _ = run_command(fake_bench, capsys, bent)
 
     gain, units, resistance = 30e-6, 70, 150e3
