@@ -19,11 +19,10 @@ import numpy as np
 #  Kit, corners and sweep
 # ==============================================================================
 
-MODELS = Path(os.environ.get("PDK_ROOT", "")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
-SPICEINIT = (
-    f"osdi '{MODELS}/osdi/psp103.osdi'\n"
-    f"osdi '{MODELS}/osdi/r3_cmc.osdi'\n"
-)
+# An unset PDK_ROOT leaves MODELS empty, and the command then stops with a message
+# rather than look for the kit in the working folder.
+KIT_ROOT = os.environ.get("PDK_ROOT", "").strip()
+MODELS = Path(KIT_ROOT) / "ihp-sg13g2" / "libs.tech" / "ngspice" if KIT_ROOT else None
 
 # name: (MOS lib, temperature C, supply V)
 CORNERS = {
@@ -280,7 +279,7 @@ def simulate(device, corner, run_root):
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
-    (folder / ".spiceinit").write_text(SPICEINIT)
+    (folder / ".spiceinit").write_text(f"osdi '{MODELS}/osdi/psp103.osdi'\nosdi '{MODELS}/osdi/r3_cmc.osdi'\n")
 
     dc_files = [f"dc_vds{round(vds * 1000)}mV.txt" for vds in VDS_VALUES]
     (folder / "deck.sp").write_text(build_deck(device, corner, dc_files))
@@ -323,6 +322,9 @@ def main(arguments=None):
         parser.error(f"unknown corner {unknown}, choose from {','.join(CORNERS)}")
     if shutil.which("ngspice") is None:
         print("gmid: ngspice not found on PATH", file=sys.stderr)
+        return 2
+    if MODELS is None:
+        print("gmid: PDK_ROOT is not set: it must name the folder that holds ihp-sg13g2", file=sys.stderr)
         return 2
     if not (MODELS / "models" / "cornerMOSlv.lib").is_file():
         print(f"gmid: kit models not found under {MODELS}", file=sys.stderr)

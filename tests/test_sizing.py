@@ -3,6 +3,8 @@
 # ==============================================================================
 
 import math
+import os
+import subprocess
 import sys
 from pathlib import Path
 
@@ -295,6 +297,21 @@ def test_failed_run_writes_no_table(tmp_path, monkeypatch, capsys):
     error = capsys.readouterr().err
     assert "ngspice reported" in error and "no table written" in error
     assert not list(out.glob("*.csv"))
+
+
+def test_missing_kit_root(tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(gmid, "MODELS", None)
+    assert gmid.main(["--corners", "tt", "--out", str(tmp_path)]) == 2
+    assert "PDK_ROOT is not set" in capsys.readouterr().err
+    assert not list(tmp_path.glob("*.csv"))
+
+
+def test_unset_kit_root_leaves_no_models_path(monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    environment = {key: value for key, value in os.environ.items() if key != "PDK_ROOT"}
+    result = subprocess.run([sys.executable, "-c", "import gmid; print(gmid.MODELS)"],
+                            cwd=Path(gmid.__file__).parent, env=environment, capture_output=True, text=True)
+    assert result.returncode == 0 and result.stdout.strip() == "None"
 
 
 def test_unknown_corner(tmp_path):

@@ -368,6 +368,96 @@ def test_quiet_state_needs_out_low_and_a_settled_baseline():
 
 
 # ==============================================================================
+#  Operating point
+# ==============================================================================
+
+PRINT_ALL = """ngspice 12 -> print all
+cnt = 1.080000e+00
+in = 3.369090e-01
+vbias#branch = -6.12000e-11
+n.xdut.xbias.xcfp1.nsg13_hv_pmos#bi = 1.080000e+00
+xdut.thr = 3.073937e-01
+xdut.xbias.xcbl.1 = 4.8e-01
+"""
+
+
+def test_operating_point_values_keep_the_nodes_only():
+    values = lib.operating_point_values(PRINT_ALL)
+    assert values == {"cnt": 1.08, "in": 0.336909, "xdut.thr": 0.3073937, "xdut.xbias.xcbl.1": 0.48}
+
+
+@pytest.mark.parametrize("text", ["", "vdd#branch = -2e-5\n", "in = nan\n", "in = failed\n", "in = -nan\n"])
+def test_operating_point_values_missing_or_garbled_fail(text):
+    with pytest.raises(MeasureError):
+        lib.operating_point_values(text)
+
+
+def test_nodeset_lines_name_every_node():
+    lines = lib.nodeset_lines({"xdut.thr": 0.3073937, "in": 0.336909}).splitlines()
+    assert lines == [".nodeset v(in) = 3.369090000e-01", ".nodeset v(xdut.thr) = 3.073937000e-01"]
+
+
+def test_check_settled_returns_the_start():
+    start = {"thr": 0.3074, "baseline": 0.2722}
+    end = {"thr": 0.3074 + 20e-6, "baseline": 0.2722 - 20e-6}
+    assert lib.check_settled(start, end, 50e-6, 10e-6) == start
+
+
+@pytest.mark.parametrize("moved", [80e-6, -80e-6])
+def test_check_settled_names_the_node_that_moved(moved):
+    start = {"thr": 0.3074, "baseline": 0.2722}
+    with pytest.raises(MeasureError, match="baseline moved 0.080 mV in 10 us"):
+        lib.check_settled(start, {"thr": 0.3074, "baseline": 0.2722 + moved}, 50e-6, 10e-6)
+    with pytest.raises(MeasureError, match="thr moved"):
+        lib.check_settled(start, {"thr": 0.3074 + moved, "baseline": 0.2722 + moved / 2}, 50e-6, 10e-6)
+    with pytest.raises(MeasureError):
+        lib.check_settled(start, {"thr": 0.3074}, 50e-6, 10e-6)
+
+
+# ==============================================================================
+#  Peaking time
+# ==============================================================================
+
+def gaussian_pulse(start, peaking, height=30e-3, baseline=0.27, step=10e-9):
+    time_axis = np.arange(0.0, start + 10e-6, step)
+    centre = start + 0.5 * trim.RISE + peaking
+    return time_axis, baseline + height * np.exp(-((time_axis - centre) / 0.4e-6) ** 2)
+
+
+@pytest.mark.parametrize("peaking", [0.9e-6, 1.15e-6])
+def test_peaking_time_of_a_symmetric_pulse(peaking):
+    time_axis, signal = gaussian_pulse(30e-6, peaking)
+    measured = lib.peaking_time(time_axis, signal, 0.27, 30e-6, trim.RISE, 38e-6)
+    assert measured == pytest.approx(peaking, abs=1e-9)
+
+
+def test_peaking_time_of_a_cr_rc_pulse():
+    time_axis = np.arange(0.0, 40e-6, 20e-9)
+    x = np.clip((time_axis - 30e-6) / 1e-6, 0.0, None)
+    signal = 0.27 + 30e-3 * x * np.exp(1 - x)
+    measured = lib.peaking_time(time_axis, signal, 0.27, 30e-6, trim.RISE, 39e-6)
+    assert measured == pytest.approx(1e-6, abs=5e-9)
+
+
+def test_peaking_time_without_a_whole_pulse_fails():
+    time_axis, signal = gaussian_pulse(30e-6, 1e-6)
+    with pytest.raises(MeasureError):
+        lib.peaking_time(time_axis, 0.54 - signal, 0.27, 30e-6, trim.RISE, 38e-6)
+    with pytest.raises(MeasureError):
+        lib.peaking_time(time_axis, signal, 0.27, 30e-6, trim.RISE, 31e-6)
+    with pytest.raises(MeasureError):
+        lib.peaking_time(time_axis, signal, 0.27, 30e-6, trim.RISE, 50e-6)
+
+
+def test_first_peaking_needs_a_quiet_first_pulse():
+    time_axis, signal = gaussian_pulse(trim.LEAD, 1e-6)
+    data = {"time": time_axis, "v(xdut.vsh)": signal}
+    measured = trim.first_peaking(data, [trim.LEAD], [0], SPACING, 0.27)
+    assert measured == pytest.approx(1e-6, abs=1e-9)
+    assert trim.first_peaking(data, [trim.LEAD], [1], SPACING, 0.27) is None
+
+
+# ==============================================================================
 #  Global threshold and trim
 # ==============================================================================
 
@@ -499,6 +589,7 @@ def fake_bench(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_NETLIST", str(run / "cells.spice"))
     monkeypatch.setenv("SIGNOFF_DIR", str(run))
     monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "kit"))
     write_wrdata(run / "fake.txt", pulse_train([trim.LEAD], {0}, trim.LEAD + SPACING))
     return run
 
@@ -582,6 +673,21 @@ def test_spiceinit_loads_the_kit_models_then_the_settings_then_the_root(monkeypa
     models = tmp_path / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
     assert lines == [f"osdi '{models / 'psp103.osdi'}'", f"osdi '{models / 'r3_cmc.osdi'}'",
                      "set numdgt=10", "setcs sourcepath = ( /project )"]
+
+
+def test_spiceinit_without_a_kit_root_fails(monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(MeasureError, match="PDK_ROOT is not set"):
+        lib.spiceinit(Path("/project"))
+    monkeypatch.setenv("PDK_ROOT", " ")
+    with pytest.raises(MeasureError, match="PDK_ROOT is not set"):
+        lib.kit_root()
+
+
+def test_bench_without_a_kit_root_fails(fake_bench, monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(MeasureError, match="PDK_ROOT"):
+        trim.Bench()
 
 
 def test_command_exits_non_zero_without_its_environment(tmp_path):
@@ -818,3 +924,32 @@ def test_an_operating_point_that_no_path_solves_fails(fake_bench):
     (fake_bench.parent / "bin" / "ngspice").write_text(behavioural_channel(unsolved="sample"))
     with pytest.raises(MeasureError, match="source stepping failed"):
         trim.main()
+
+
+def test_an_unsolved_sample_starts_from_the_nominal_operating_point(fake_bench, capsys):
+    figures, err = run_command(fake_bench, capsys, behavioural_channel(unsolved="sample and not nodeset"))
+    assert "ith_na" in figures and " 0 on another solver path" in err
+    lines = (fake_bench / "trim_nodeset.inc").read_text().splitlines()
+    assert ".nodeset v(in) = 2.800000000e-01" in lines and "#" not in "".join(lines)
+    assert len([line for line in lines if line.startswith(".nodeset")]) == 4
+    assert "trim_nodeset.inc" in (fake_bench / "trim_02_sample.sp").read_text()
+    assert "trim_nodeset.inc" not in (fake_bench / "trim_01_nominal.sp").read_text()
+    assert "nodeset of 4 nominal node voltages" in err
+
+
+def test_peaking_time_of_the_behavioural_channel(fake_bench, capsys):
+    figures, err = run_command(fake_bench, capsys, behavioural_channel())
+    assert figures["tpeak_us"] == pytest.approx(1.0, abs=0.02)
+    assert "peaking time" in err
+
+
+@pytest.mark.parametrize("moved", ["2e-4", "-2e-4"])
+def test_an_operating_point_that_moves_fails(fake_bench, moved):
+    (fake_bench.parent / "bin" / "ngspice").write_text(behavioural_channel(moved=moved))
+    with pytest.raises(MeasureError, match="baseline moved 0.200 mV"):
+        trim.main()
+
+
+def test_an_operating_point_that_moves_a_little_passes(fake_bench, capsys):
+    figures, _ = run_command(fake_bench, capsys, behavioural_channel(moved="2e-5"))
+    assert "thr_trimmed_e" in figures
