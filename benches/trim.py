@@ -79,6 +79,7 @@ class Bench(lib.SignoffRun):
         self.transients = 0
         self.retries = 0
         self.resolved = 0
+        self.restarted = 0
         self.draws = {}
 
 
@@ -293,6 +294,47 @@ class Session:
         return text, len(pauses)
 
 
+class Route:
+    # The sample's plain deck, and a second deck on the same header that starts from the
+    # nominal operating point, opened when no solver path of the plain deck reaches a point.
+    # The deck that answered last is asked first, because a sample's operating point that
+    # failed once tends to fail again at the next code.
+    def __init__(self, bench, header, spacing):
+        self.bench = bench
+        self.header = header
+        self.spacing = spacing
+        self.first = Session(bench, "sample", header, spacing)
+        self.other = None
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, kind, error, trace):
+        for session in (self.first, self.other):
+            if session is not None:
+                session.__exit__(kind, error, trace)
+        return False
+
+    def attempt(self, method, *arguments):
+        try:
+            return getattr(self.first, method)(*arguments)
+        except MeasureError as error:
+            if not lib.unsolved(str(error)):
+                raise
+        if self.other is None:
+            self.other = Session(self.bench, "sample_nodeset", self.header, self.spacing, self.bench.nodeset)
+        self.bench.restarted += 1
+        answer = getattr(self.other, method)(*arguments)
+        self.first, self.other = self.other, self.first
+        return answer
+
+    def operating_point(self, *arguments):
+        return self.attempt("operating_point", *arguments)
+
+    def transient(self, *arguments):
+        return self.attempt("transient", *arguments)
+
+
 # ==============================================================================
 #  Measurements
 # ==============================================================================
@@ -481,14 +523,12 @@ def main():
     started = time.monotonic()
     bench = Bench()
 
-    # The sample starts from the nominal operating point, because a few samples' own
-    # operating points are reached by no gmin or source stepping from zero.
     with Session(bench, "nominal", bench.nominal, TAIL_RUN) as nominal:
         ith, photon = global_ith(nominal)
         nodes = nominal.write_nodeset(ith, lib.CODE_MID, bench.nodeset)
     gain = photon["gain"]
 
-    with Session(bench, "sample", bench.header, photon["spacing"], bench.nodeset) as sample:
+    with Route(bench, bench.header, photon["spacing"]) as sample:
         # mid-scale, predicted from the sample's own operating point
         quiet = {lib.CODE_MID: sample.operating_point(ith, lib.CODE_MID)}
         predicted = lib.predicted_threshold(quiet[lib.CODE_MID]["thr"], quiet[lib.CODE_MID]["baseline"], gain)
@@ -528,7 +568,8 @@ def main():
           f"with the finer step, {bench.resolved} on another solver path, {usage.ru_utime + usage.ru_stime:.1f} core-s in ngspice, "
           f"{time.monotonic() - started:.0f} s in all, baseline drift {state['drift'] * 1e3:.3f} mV "
           f"in one mid-scale transient", file=sys.stderr)
-    print(f"trim: sample started from a nodeset of {nodes} nominal node voltages, peaking time "
+    print(f"trim: {bench.restarted} runs of the sample restarted from a nodeset of {nodes} nominal node "
+          f"voltages, peaking time "
           f"{state['tpeak'] * 1e6:.4f} us on a pulse of {state['tpeak_charge']:.0f} e below the threshold",
           file=sys.stderr)
 

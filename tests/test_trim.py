@@ -928,13 +928,27 @@ def test_an_operating_point_that_no_path_solves_fails(fake_bench):
 
 def test_an_unsolved_sample_starts_from_the_nominal_operating_point(fake_bench, capsys):
     figures, err = run_command(fake_bench, capsys, behavioural_channel(unsolved="sample and not nodeset"))
-    assert "ith_na" in figures and " 0 on another solver path" in err
+    assert "ith_na" in figures and "trim: 1 runs of the sample restarted" in err
     lines = (fake_bench / "trim_nodeset.inc").read_text().splitlines()
     assert ".nodeset v(in) = 2.800000000e-01" in lines and "#" not in "".join(lines)
     assert len([line for line in lines if line.startswith(".nodeset")]) == 4
-    assert "trim_nodeset.inc" in (fake_bench / "trim_02_sample.sp").read_text()
+    assert "trim_nodeset.inc" in (fake_bench / "trim_03_sample_nodeset.sp").read_text()
+    assert "trim_nodeset.inc" not in (fake_bench / "trim_02_sample.sp").read_text()
     assert "trim_nodeset.inc" not in (fake_bench / "trim_01_nominal.sp").read_text()
     assert "nodeset of 4 nominal node voltages" in err
+
+
+def test_a_solved_sample_keeps_its_plain_deck(fake_bench, capsys):
+    figures, err = run_command(fake_bench, capsys, behavioural_channel(unsolved="sample and nodeset"))
+    assert "ith_na" in figures and "trim: 0 runs of the sample restarted" in err
+    assert not (fake_bench / "trim_03_sample_nodeset.sp").exists()
+
+
+def test_a_sample_that_neither_deck_solves_fails(fake_bench):
+    (fake_bench.parent / "bin" / "ngspice").write_text(behavioural_channel(unsolved="sample"))
+    with pytest.raises(MeasureError, match="source stepping failed"):
+        trim.main()
+    assert (fake_bench / "trim_03_sample_nodeset.sp").is_file()
 
 
 def test_peaking_time_of_the_behavioural_channel(fake_bench, capsys):
