@@ -26,10 +26,10 @@ alter @vdd[pwl] = [ 0 $supply_dc 1 $supply_dc ]
 op
 
 * A stepped operating point that only a transient op reaches is replaced by
-* the end of a 4 ms run after the step, which must have stopped moving.
+* the end of a 2 ms run after the step, which must have stopped moving.
 if v(mark) lt 0.999
-  echo "note: the operating point at the stepped ITH fell back to a transient op, final value from a 4 ms run"
-  set tstop = 4m
+  echo "note: the operating point at the stepped ITH fell back to a transient op, final value from a 2 ms run"
+  set tstop = 2m
   set above_final = 0
 else
   let above_final = v(xdut.thr) - v(xdut.vsh)
@@ -57,10 +57,10 @@ tran 0.2u $tstop
 meas tran thr_after find v(xdut.thr) at=70u
 meas tran vsh_after find v(xdut.vsh) at=70u
 meas tran vref_after find v(xdut.vref) at=70u
-if $tstop = 4m
+if $tstop = 2m
   let above = v(xdut.thr) - v(xdut.vsh)
-  meas tran above_end avg above from=3.8m to=4m
-  meas tran above_early avg above from=3.3m to=3.5m
+  meas tran above_end avg above from=1.8m to=2m
+  meas tran above_early avg above from=1.3m to=1.5m
   let drift_mv = abs(above_end - above_early)*1e3
   if drift_mv gt 0.05
     echo "error: THR - VSH still moves $&drift_mv mV in the last 0.7 ms of the run"

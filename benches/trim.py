@@ -91,6 +91,7 @@ class Session:
         self.header = header
         self.spacing = spacing
         self.nodeset = nodeset
+        self.paths = SOLVER_PATHS
         bench.sessions += 1
         self.name = f"trim_{bench.sessions:02d}_{name}"
         self.deck = bench.folder / f"{self.name}.sp"
@@ -196,13 +197,13 @@ class Session:
         lines = [f"let {edge}_{name} = {vector}[{index}]" for name, vector in OP_NODES.items()
                  for edge, index in (("start", "0"), ("end", f"length({vector})-1"))]
         names = [f"{edge}_{name}" for name in OP_NODES for edge in ("start", "end")]
-        for attempt, options in enumerate(SOLVER_PATHS, 1):
+        for attempt, options in enumerate(self.paths, 1):
             self.prepare(ith, code, [0.0] * PULSES)
             try:
                 text = self.checked([*options, "delete all", run, *lines, "print " + " ".join(names)])
                 break
             except MeasureError as error:
-                if not lib.unsolved(str(error)) or attempt == len(SOLVER_PATHS):
+                if not lib.unsolved(str(error)) or attempt == len(self.paths):
                     raise
                 self.bench.resolved += 1
         start = {name: lib.log_value(text, f"start_{name}") for name in OP_NODES}
@@ -232,7 +233,7 @@ class Session:
         wave = self.bench.folder / f"{name}.txt"
         # the finer step after a stalled one, and another iteration path after an
         # operating point that no stepping reached
-        tries = [(step, SOLVER_PATHS[0]) for step in steps] + [(steps[-1], path) for path in SOLVER_PATHS[1:]]
+        tries = [(step, self.paths[0]) for step in steps] + [(steps[-1], path) for path in self.paths[1:]]
         index = 0
         while True:
             step, options = tries[index]
@@ -476,7 +477,7 @@ def above(state):
     return state["thr"] - state["baseline"]
 
 
-def global_ith(session):
+def nominal_photon(session):
     # isolated photon on the nominal channel sets the pulse spacing, the gain and the THR target
     vdd = session.bench.vdd
     data, times = session.transient("photon", ITH_START, lib.CODE_MID, [PHOTON_E], PHOTON_STEPS)
@@ -491,11 +492,13 @@ def global_ith(session):
     spacing = max(SPACING_MIN, 1e-6 * math.ceil((settled - LEAD) * 1e6 + 2))
     if spacing > SPACING_MAX:
         raise MeasureError(f"the photon tail needs {(settled - LEAD) * 1e6:.1f} us to settle")
+    return {"amplitude": amplitude, "baseline": state["baseline"], "target_thr": amplitude / 2,
+            "charge": charge, "spacing": spacing, "gain": amplitude / charge}
 
+
+def global_ith(session, photon):
     # THR - baseline is affine in ITH, so a second point gives the current
-    # ITH also returns through VREF, which the baseline servo follows, so the
-    # baseline moves with ITH and only the distance between the two is solved.
-    target = amplitude / 2
+    target = photon["target_thr"]
     first = session.operating_point(ITH_START, lib.CODE_MID)
     other = ITH_START * lib.probe_ratio(above(first), target)
     points = [(ITH_START, above(first)), (other, above(session.operating_point(other, lib.CODE_MID)))]
@@ -511,21 +514,38 @@ def global_ith(session):
     else:
         raise MeasureError(f"THR is still {(above(check) - target) * 1e3:.2f} mV from half the photon "
                            f"above the baseline after {ITH_REFINE} refinements of ITH")
-    return ith, {"amplitude": amplitude, "baseline": state["baseline"], "target_thr": target,
-                 "charge": charge, "spacing": spacing, "gain": amplitude / charge}
+    return ith
 
 
 # ==============================================================================
 #  Trim
 # ==============================================================================
 
+def nominal_ith(bench):
+    # Where an operating point at a new ITH is not reached, the search runs again on a
+    # deck that starts from the nominal channel's own operating point at ITH_START.
+    # The plain deck skips the longer stepping, which costs more than the second deck.
+    start = bench.folder / "trim_start_nodeset.inc"
+    with Session(bench, "nominal", bench.nominal, TAIL_RUN) as nominal:
+        photon = nominal_photon(nominal)
+        nominal.paths = SOLVER_PATHS[:1]
+        try:
+            ith = global_ith(nominal, photon)
+            return ith, photon, nominal.write_nodeset(ith, lib.CODE_MID, bench.nodeset)
+        except MeasureError as error:
+            if not lib.unsolved(str(error)):
+                raise
+        nominal.write_nodeset(ITH_START, lib.CODE_MID, start)
+    with Session(bench, "nominal_nodeset", bench.nominal, TAIL_RUN, start) as nominal:
+        ith = global_ith(nominal, photon)
+        return ith, photon, nominal.write_nodeset(ith, lib.CODE_MID, bench.nodeset)
+
+
 def main():
     started = time.monotonic()
     bench = Bench()
 
-    with Session(bench, "nominal", bench.nominal, TAIL_RUN) as nominal:
-        ith, photon = global_ith(nominal)
-        nodes = nominal.write_nodeset(ith, lib.CODE_MID, bench.nodeset)
+    ith, photon, nodes = nominal_ith(bench)
     gain = photon["gain"]
 
     with Route(bench, bench.header, photon["spacing"]) as sample:

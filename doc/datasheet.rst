@@ -8,16 +8,19 @@ Sakstripchannel datasheet
 Sakstripchannel is one photon-counting readout channel for a silicon strip
 detector, in IHP SG13G2 with sg13_lv MOS at 1.2 V. It counts 8.047 keV
 Cu K-alpha photons (2235 electrons) at 200 kHz with an equivalent noise charge
-of 115 e rms at the typical corner, and draws 32.2 uW.
+of 116 e rms at the typical corner, and draws 29.7 uW.
 
 The strip collects holes, so a photon makes the CSA output fall. A
 folded-cascode charge amplifier with a replica-set continuous reset makes the
 CR, and a Gm-C integrator of two multi-tanh triplets makes the RC, for a
 peaking time near 1 us. A hysteretic discriminator fires while the shaper
 output VSH is above the threshold THR, which ITH and a 5-bit trim DAC set on
-RTH above the reference VREF. A slow baseline servo holds VSH's baseline on
+RTH above VRTH. A slow baseline servo holds VSH's baseline on the reference
 VREF, so leakage, offsets and the corner move nothing between baseline and
-threshold. Under a steady train the servo also sees the pulses, and the
+threshold. VREF and VRTH are matched followers of one reference that copies
+the shaper's cascode bias, so the baseline sits in the middle of the shaper's
+output range at every corner, and a change of ITH moves neither VREF nor the
+baseline. Under a steady train the servo also sees the pulses, and the
 baseline moves down (section 5).
 
 The block diagram is shown below.
@@ -33,8 +36,8 @@ The block diagram is shown below.
                    | Cf, Mf, Mr  |----->+---------+  | |     +----^----+
                    +------^------+                VS | |          |
                           |                   +------+-+--+   trimdac <- TRIM[4:0]
-    IBIAS, IRF, ITH --> bias (VBL, VG3, VREF) | servo      |      ^
-    SU, SUL, SB                               +------------+     ITH
+    IBIAS, IRF, ITH --> bias (VBL, VG3, VREF, | servo      |      ^
+    SU, SUL, SB          VRTH)                +------------+     ITH
 
 The pins are listed in the following table.
 
@@ -46,7 +49,7 @@ IN         analog in    strip input, the CSA's input
 OUT        digital out  high while VSH is above THR
 IBIAS      current in   1.0 uA at 27 C, PTAT, sunk by the channel
 IRF        current in   1.2 nA at 27 C, rising as T squared, into the reset replica
-ITH        current in   global threshold current, 20 to 65 nA for half the 8 keV amplitude
+ITH        current in   global threshold current, 22.6 to 43.8 nA over the corners for half the 8 keV amplitude
 T0 to T4   digital in   trim code TRIM[4:0], offset binary, 16 is mid-scale, step ITH/18
 SU         digital in   high for the first 120 us after power-up
 SUL        digital in   high for the first 170 us after power-up

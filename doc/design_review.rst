@@ -474,3 +474,103 @@ attempt's circuit, which is not built.
        150 pulses, with no miss or double count. The effect on the baseline
        over the servo's 2 ms is not measured
 
+
+7. Review of the drawn-core channel
+===================================
+
+A fresh reviewer read the landed netlists, benches and layout against the
+specification and ran its own decks, and a second one read the planned
+changes of the threshold reference, supply rejection and start-up against the
+specification and the circuit. Their findings and what was done with each are
+listed below. The results name their run (design notes, section 9).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 28 14 14
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+     - Result
+   * - V1
+     - serious
+     - The start-up bench took its final value over 600 to 700 us while VSH
+       still drifted after a 0.5 to 2 mV kick at SB's release; against the
+       operating point VSH settled at 874 us (ff_cold) and 1512 us (ff_hot).
+     - The bench judges against the operating point over a 2 ms run. The
+       boost is released on a slewed gate, and 23 fF returns the mirror's
+       gate charge to VS (design notes, 9.7).
+     - startup at five corners
+     - START_RESULT
+   * - V2
+     - serious
+     - At ff, 1.32 V, 70 C the peaking time was 0.833 us and the ENC
+       140.7 e; the shaper's tails rose 7.6 % and the CSA's current 11 %
+       over the supply.
+     - Resistor filters, cascoded copies of IBIAS, and M2's diode at a copy
+       of X (design notes, 9.5).
+     - peaking_high_supply, enc_high_supply, gain_high_supply
+     - HIGH_RESULT
+   * - V3
+     - serious
+     - A 10 % ITH step moved VREF by 3 mV, and THR - VSH was 2.4 to 3.5 mV
+       from its final value long after.
+     - VREF and RTH's return VRTH come from matched followers; VREF carries
+       no current (design notes, 9.1).
+     - ithstep at tt and ss_cold (row ith_step), planted fault ith_into_vref
+     - ITH_RESULT
+   * - R4-1
+     - serious
+     - At ff, 1.08 V, 70 C with slow passives rate_peak was 11.55 %, because
+       VREF followed the resistor corner into the shaper's compressed range.
+     - VREF follows the shaper's cascode bias and sits mid-window (design
+       notes, 9.2).
+     - corner ff_hot_wcs of ``make crossings``
+     - CROSS_RESULT
+   * - R4-2
+     - serious
+     - The rate bench's threshold missed half the amplitude by -4.0 to
+       +2.9 mV.
+     - Secant steps on ITH until THR is within 0.25 mV (design notes, 9.8).
+     - rate at five corners (row count_threshold)
+     - THRERR_RESULT
+   * - R4-3
+     - serious
+     - Four trim samples reached no operating point, so dispersion and
+       trim_range were not judged at ss_cold and ff_cold.
+     - A nodeset of the corner's nominal operating point on a second deck,
+       used only when the plain deck fails (design notes, 9.9).
+     - trim at five corners
+     - TRIM_RESULT
+   * - R4-4
+     - serious
+     - Under mismatch at ss_cold two start-up samples stalled at SB's edge
+       and two settled in 546 and 589 us.
+     - The V1 fix; the samples are run by ``make startup_samples``.
+     - 20 samples at ss_cold and ff_hot, outside CI
+     - SAMPLES_RESULT
+   * - R4-5
+     - minor
+     - The peaking row was not run under mismatch.
+     - The trim bench prints each sample's peaking time on a pulse just
+       below the threshold; the sigma is a stretch row that gates nothing.
+     - trim at five corners (row peaking_samples)
+     - TPEAK_RESULT
+   * - W2
+     - serious
+     - Centring alone left about 1.6 % of margin at each end of the peaking
+       window.
+     - C2 cut to 0.41 pF; the supply rejection removed the spread over VDD.
+       Tails with IRF's law made the temperature spread worse and were not
+       built (design notes, 9.6).
+     - pulse at five corners and at 1.32 V
+     - W2_RESULT
+   * - W4
+     - minor
+     - No cascode fits M2 at ss_cold.
+     - M2's diode takes the cascode instead, at a copy of X; the fold pole
+       costs at most 4 deg at ff_cold and 7.6 deg at ff_hot with 1.32 V.
+     - csa_loop and noise at five corners and at 1.32 V
+     - W4_RESULT

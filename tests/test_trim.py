@@ -967,3 +967,24 @@ def test_an_operating_point_that_moves_fails(fake_bench, moved):
 def test_an_operating_point_that_moves_a_little_passes(fake_bench, capsys):
     figures, _ = run_command(fake_bench, capsys, behavioural_channel(moved="2e-5"))
     assert "thr_trimmed_e" in figures
+
+
+NOMINAL_UNSOLVED = 'not sample and abs(params["ith"] - 40e-9) > 1e-12 and "trim_start_nodeset.inc" not in deck'
+
+
+def test_an_unsolved_nominal_search_starts_from_its_first_operating_point(fake_bench, capsys):
+    figures, _ = run_command(fake_bench, capsys, behavioural_channel(unsolved=NOMINAL_UNSOLVED))
+    ith = (0.5 * 2235 * 30e-6 + 0.05) / (150e3 * (1 + 16 / 70))
+    assert figures["ith_na"] == pytest.approx(ith * 1e9, rel=1e-3)
+    lines = (fake_bench / "trim_start_nodeset.inc").read_text().splitlines()
+    assert ".nodeset v(in) = 2.800000000e-01" in lines
+    assert "trim_start_nodeset.inc" in (fake_bench / "trim_02_nominal_nodeset.sp").read_text()
+    assert "trim_start_nodeset.inc" not in (fake_bench / "trim_01_nominal.sp").read_text()
+
+
+def test_a_nominal_search_that_neither_deck_solves_fails(fake_bench):
+    unsolved = 'not sample and abs(params["ith"] - 40e-9) > 1e-12'
+    (fake_bench.parent / "bin" / "ngspice").write_text(behavioural_channel(unsolved=unsolved))
+    with pytest.raises(MeasureError, match="source stepping failed"):
+        trim.main()
+    assert (fake_bench / "trim_02_nominal_nodeset.sp").is_file()
