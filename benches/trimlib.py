@@ -100,16 +100,18 @@ def logged_values(text, name):
     found = pattern.findall(text)
     if not found:
         raise MeasureError(f"ngspice log holds no {name}")
-    values = []
-    for field in found:
-        try:
-            value = float(field)
-        except ValueError:
-            raise MeasureError(f"ngspice log gives {name} as {field!r}") from None
-        if not math.isfinite(value):
-            raise MeasureError(f"ngspice log gives {name} as {field!r}")
-        values.append(value)
-    return values
+    return [finite(field, f"ngspice log gives {name}") for field in found]
+
+
+def finite(field, what):
+    # a printed field as a finite number
+    try:
+        value = float(field)
+    except ValueError:
+        raise MeasureError(f"{what} as {field!r}") from None
+    if not math.isfinite(value):
+        raise MeasureError(f"{what} as {field!r}")
+    return value
 
 
 def log_value(text, name):
@@ -136,15 +138,7 @@ def operating_point_values(text):
     # every node voltage of a `print all` after an operating point, without the
     # branch currents and the devices' internal nodes, whose names hold a '#'
     pattern = re.compile(r"^\s*([^\s=#]+)\s*=\s*(\S+)\s*$", re.MULTILINE)
-    values = {}
-    for name, field in pattern.findall(text):
-        try:
-            value = float(field)
-        except ValueError:
-            raise MeasureError(f"operating point gives {name} as {field!r}") from None
-        if not math.isfinite(value):
-            raise MeasureError(f"operating point gives {name} as {field!r}")
-        values[name] = value
+    values = {name: finite(field, f"operating point gives {name}") for name, field in pattern.findall(text)}
     if not values:
         raise MeasureError("operating point holds no node voltage")
     return values
