@@ -66,9 +66,11 @@ power: $(GDS)
 
 # start-up with 20 mismatch samples at the two corners of slowest and fastest
 # settling, outside CI
+# A corner whose samples miss is printed and the other still runs, because
+# every sample's figure is recorded.
 startup_samples: $(GDS)
-	signoff sim signoff/channel.toml startup --corner ss_cold --samples 20 -j 2 --out build/startup_samples/ss_cold
-	signoff sim signoff/channel.toml startup --corner ff_hot --samples 20 -j 2 --out build/startup_samples/ff_hot
+	-signoff sim signoff/channel.toml startup --corner ss_cold --samples 20 -j 2 --out build/startup_samples/ss_cold
+	-signoff sim signoff/channel.toml startup --corner ff_hot --samples 20 -j 2 --out build/startup_samples/ff_hot
 
 # threshold scans on the model at tt, with noise sized from the noise bench
 scurves: setup $(GDS)

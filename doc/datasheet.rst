@@ -87,28 +87,36 @@ fixed-seed samples, and the logic and flow rows run once.
 
 .. include:: spec_table.rst
 
-The dispersion and trim-range rows are not judged, because 3 samples at
-ss_cold and 1 at ff_cold stop at an operating point that ngspice does not
-reach. Over the samples that ran, the CI run's trim logs give the population
-sigmas below.
+Every one of the 100 fixed-seed mismatch samples gives a value. The CI run's
+trim logs give the population sigmas below (the table above gives signoff's
+sigmas over the same samples).
 
-=========  =======  ===========  =============  ==============  ==============
-Corner     Samples  Untrimmed    Untrimmed      After trim      DAC step
-=========  =======  ===========  =============  ==============  ==============
-tt         20       73.9 e       2.04 LSB       11.0 e          32.0 to 35.5 e
-ss_cold    17       89.0 e       2.45 LSB       9.7 e           31.3 to 35.3 e
-ss_hot     20       84.8 e       2.39 LSB       11.0 e          31.7 to 34.6 e
-ff_cold    19       75.6 e       1.94 LSB       10.2 e          32.4 to 36.8 e
-ff_hot     20       80.4 e       2.17 LSB       9.4 e           32.2 to 35.5 e
-=========  =======  ===========  =============  ==============  ==============
+=========  =======  ===========  =============  ==============  ==============  =================
+Corner     Samples  Untrimmed    Untrimmed      After trim      DAC step        Peaking time
+=========  =======  ===========  =============  ==============  ==============  =================
+tt         20       80.8 e       2.95 LSB       9.7 e           25.6 to 29.1 e  0.947 to 1.019 us
+ss_cold    20       85.5 e       2.99 LSB       9.8 e           26.2 to 30.6 e  1.047 to 1.143 us
+ss_hot     20       81.3 e       2.94 LSB       11.1 e          26.1 to 29.2 e  1.024 to 1.100 us
+ff_cold    20       82.3 e       3.05 LSB       8.3 e           25.0 to 28.9 e  0.896 to 0.977 us
+ff_hot     20       77.5 e       3.01 LSB       7.6 e           24.4 to 27.1 e  0.907 to 0.975 us
+=========  =======  ===========  =============  ==============  ==============  =================
+
+The peaking time is taken on a pulse of about 1100 e just below the threshold,
+half a photon, so it reads 1 to 2 % above the pulse bench's figure for the full
+photon at ss_cold; it gates nothing.
 
 The stretch goals (ENC of 90 e at tt, dispersion of 8 e after trim) are not
 met. The rows that the project adds are leak_shift (the threshold's distance
-from the baseline after the leakage steps from 60 to 120 pA) and
+from the baseline after the leakage steps from 60 to 120 pA), ith_step (THR -
+VSH 50 us after a 10 % step of ITH, against its final value) and
 servo_balance (VSH against VREF at the operating point).
 
 4. Main curves
 ==============
+
+The plots and scans of this section were made on the circuit before the
+threshold reference and bias changes of this cut (extracted CSA core), and
+were not rerun; the tables of section 3 are from this circuit.
 
 4.1 Pulse shapes
 ----------------
@@ -172,8 +180,9 @@ passes DRC and LVS (``signoff run signoff/csa_core.toml``).
 ==============================
 
 The 50-pulse train at 200 kHz was run over the strip's leakage by ``make
-leakage`` (extracted core, ITH set for half the amplitude at each leakage).
-The counts are given below.
+leakage`` (extracted core, ITH set for half the amplitude at each leakage) on
+the circuit before the threshold reference and bias changes of this cut; it
+was not rerun. The counts are given below.
 
 =========  ======  ======  ======  ======  ======  ======  ======
 Corner     0 pA    30 pA   60 pA   120 pA  250 pA  350 pA  420 pA
@@ -193,13 +202,14 @@ the rate_peak row, which holds at 60 pA.
 After a charge of fifty photons (111750 e) at tt the shaper output rises
 335 mV above its baseline, and the first photon counted after it is the one
 20 us later (``make trains``, overrange deck, photons every 5 us from 5 us
-after the charge).
+after the charge, on the circuit before this cut; not rerun).
 
 Under a steady 200 kHz train the servo sees the unipolar pulses and pulls the
 valley before each pulse 19 to 22 mV below the quiet baseline, so the
 threshold moves by 23 to 34 % of the amplitude towards the pulse height at the
 five corners (design review, N1; ``make trains``, schematic cells with the
-extracted CSA core; design notes, section 6). The 50-pulse rows do not see it. This is an open
+extracted CSA core, on the circuit before this cut and not rerun; design
+notes, section 6). The 50-pulse rows do not see it. This is an open
 fault; a hold of the servo during pulses brought it to 1.7 to 11.4 % but was
 not built (design notes, section 4.11).
 
@@ -207,20 +217,20 @@ not built (design notes, section 4.11).
 ========
 
 The supply current at tt splits between the blocks as in the table below
-(``signoff sim signoff/channel.toml power --corner tt``, extracted core,
-idle). The references count their own currents, drawn from VDD.
+(``make power``, which runs ``power/power.toml``, extracted core, idle). The
+references count their own currents, drawn from VDD.
 
 =========================  ===========
 Block                      Current
 =========================  ===========
-CSA core                   15.53 uA
-shaper                     1.55 uA
-servo                      0.67 nA
-discriminator              1.62 uA
+CSA core                   13.96 uA
+shaper                     1.32 uA
+servo                      0.59 nA
+discriminator              1.37 uA
 trim DAC                   0.14 uA
-bias                       6.99 uA
+bias                       6.93 uA
 IBIAS, IRF and ITH         1.04 uA
-total                      26.87 uA, 32.2 uW
+total                      24.75 uA, 29.7 uW
 =========================  ===========
 
 7. What was not run
@@ -228,8 +238,9 @@ total                      26.87 uA, 32.2 uW
 
 The following was not run, or was run only in part.
 
-- The dispersion and trim-range rows miss samples whose operating point
-  ngspice does not reach; the README names how many in the CI run.
+- The start-up row holds at the five corners without mismatch. Under
+  mismatch it was run by ``make startup_samples`` outside CI (design notes,
+  section 10).
 - Noise enters transients only as an estimate from ``.noise``; devices are
   silent in a transient. The noisy 200 kHz train on transistors (``make
   noisyrate``) is the only run with noise on the transistors. With noise from

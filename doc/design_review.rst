@@ -503,7 +503,7 @@ listed below. The results name their run (design notes, section 9).
        boost is released on a slewed gate, and 23 fF returns the mirror's
        gate charge to VS (design notes, 9.7).
      - startup at five corners
-     - START_RESULT
+     - 221 to 457 us (ss_cold) at five corners (CI run); 23 fF leaves a window of about 2 fF, and the samples are in design notes, section 10
    * - V2
      - serious
      - At ff, 1.32 V, 70 C the peaking time was 0.833 us and the ENC
@@ -512,7 +512,7 @@ listed below. The results name their run (design notes, section 9).
      - Resistor filters, cascoded copies of IBIAS, and M2's diode at a copy
        of X (design notes, 9.5).
      - peaking_high_supply, enc_high_supply, gain_high_supply
-     - HIGH_RESULT
+     - 0.891 us, 133.3 e and 34.0 uV/e at ff_hot and 1.32 V (CI run)
    * - V3
      - serious
      - A 10 % ITH step moved VREF by 3 mV, and THR - VSH was 2.4 to 3.5 mV
@@ -520,7 +520,7 @@ listed below. The results name their run (design notes, section 9).
      - VREF and RTH's return VRTH come from matched followers; VREF carries
        no current (design notes, 9.1).
      - ithstep at tt and ss_cold (row ith_step), planted fault ith_into_vref
-     - ITH_RESULT
+     - 0.003 mV at tt and 0.001 mV at ss_cold (CI run); the planted fault gives 1.13 mV at ss_cold and fails the row
    * - R4-1
      - serious
      - At ff, 1.08 V, 70 C with slow passives rate_peak was 11.55 %, because
@@ -528,14 +528,14 @@ listed below. The results name their run (design notes, section 9).
      - VREF follows the shaper's cascode bias and sits mid-window (design
        notes, 9.2).
      - corner ff_hot_wcs of ``make crossings``
-     - CROSS_RESULT
+     - rate_peak 2.85 %, gain 29.0 uV/e and 50 counts at ff_hot_wcs; every crossing row met except csa_pm and shaper_pm at fs_low_cold, which reach no operating point (design notes, 10.1)
    * - R4-2
      - serious
      - The rate bench's threshold missed half the amplitude by -4.0 to
        +2.9 mV.
      - Secant steps on ITH until THR is within 0.25 mV (design notes, 9.8).
      - rate at five corners (row count_threshold)
-     - THRERR_RESULT
+     - 0.15 mV worst (ff_hot, CI run)
    * - R4-3
      - serious
      - Four trim samples reached no operating point, so dispersion and
@@ -543,21 +543,21 @@ listed below. The results name their run (design notes, section 9).
      - A nodeset of the corner's nominal operating point on a second deck,
        used only when the plain deck fails (design notes, 9.9).
      - trim at five corners
-     - TRIM_RESULT
+     - every one of the 100 samples gives a value; dispersion and trim_range met at five corners (CI run)
    * - R4-4
      - serious
      - Under mismatch at ss_cold two start-up samples stalled at SB's edge
        and two settled in 546 and 589 us.
      - The V1 fix; the samples are run by ``make startup_samples``.
      - 20 samples at ss_cold and ff_hot, outside CI
-     - SAMPLES_RESULT
+     - not met: at ss_cold 7 of 20 samples settle within 500 us, 8 take 529 to 850 us, 3 stay outside the band after 2 ms and 2 stall at SB's edge; ff_hot not run (design notes, 10.2; signoff/pending, startup_mismatch)
    * - R4-5
      - minor
      - The peaking row was not run under mismatch.
      - The trim bench prints each sample's peaking time on a pulse just
        below the threshold; the sigma is a stretch row that gates nothing.
      - trim at five corners (row peaking_samples)
-     - TPEAK_RESULT
+     - sigma 0.020 to 0.028 us, samples from 0.896 to 1.143 us over the five corners (CI run and a 20-sample ss_cold run); printed only
    * - W2
      - serious
      - Centring alone left about 1.6 % of margin at each end of the peaking
@@ -566,11 +566,11 @@ listed below. The results name their run (design notes, section 9).
        Tails with IRF's law made the temperature spread worse and were not
        built (design notes, 9.6).
      - pulse at five corners and at 1.32 V
-     - W2_RESULT
+     - 0.908 to 1.094 us at five corners and 0.891 us at 1.32 V, 4.8 % inside both ends (CI run)
    * - W4
      - minor
      - No cascode fits M2 at ss_cold.
      - M2's diode takes the cascode instead, at a copy of X; the fold pole
        costs at most 4 deg at ff_cold and 7.6 deg at ff_hot with 1.32 V.
      - csa_loop and noise at five corners and at 1.32 V
-     - W4_RESULT
+     - csa_pm 78.3 deg worst, ENC 133.4 e worst (CI run)

@@ -61,8 +61,8 @@ extracted from its drawn layout and the other blocks are schematics. Power is he
 | shaper loop phase margin     | 55 deg or more   | 72.0 deg worst (ff_hot)                                |
 | other loops (replica, hold, servo) | 55 deg or more | 85.0 deg worst (ff_cold)                          |
 | start-up, against the operating point | 500 us or less | 221 to 457 us (ss_cold)                       |
-| dispersion after trim        | 20 e- rms        | 7.6 (ff_hot) to 11.1 e- (ss_hot), 20 samples a corner  |
-| untrimmed sigma / DAC step   | 5 LSB or less    | 2.94 to 3.05 LSB                                       |
+| dispersion after trim        | 20 e- rms        | 7.8 (ff_hot) to 11.4 e- (ss_hot), 20 samples a corner  |
+| untrimmed sigma / DAC step   | 5 LSB or less    | 2.88 to 3.00 LSB                                       |
 | power at tt                  | 60 uW            | 29.7 uW                                                |
 | model peak against the transistors | within 5 % | 0.10 to 1.79 % (ff_hot)                               |
 | trim search bench, reset test, codes | 0 failures, 0 unknown outputs, 32 codes | 0, 0, 32            |
@@ -73,15 +73,14 @@ extracted from its drawn layout and the other blocks are schematics. Power is he
 | VSH against VREF at the operating point (own row) | 5 mV or less | 1.7 mV worst (ff_cold)       |
 | steady 200 kHz train, threshold over pulse height (own row, `make trains`) | 15 % or less | not rerun on this circuit; 23.4 to 34.0 % on the circuit before it (design review, N1), not met |
 
-Every one of the 100 fixed-seed mismatch samples gives a value. The untrimmed threshold spread is 77.5
-to 85.5 e rms over the samples of each corner and the DAC step 24.4 to 30.6 e; these figures are
-population sigmas from the trim logs. At ss_cold the nominal channel's threshold search and some samples
+Every one of the 100 fixed-seed mismatch samples gives a value. The untrimmed threshold spread is 79.5
+to 87.7 e rms over the samples of each corner and the DAC step 24.4 to 30.6 e. At ss_cold the nominal channel's threshold search and some samples
 reach their operating points only from a nodeset of an operating point that was reached (design notes,
 section 9.9).
 
 The peaking time under mismatch is printed by the trim bench on a pulse of about 1100 e just below the
 threshold (stretch row peaking_samples, which gates nothing). Its sigma over the 20 samples is 0.020 to
-0.024 us, and the samples span 0.896 to 1.100 us over the five corners. The stretch goals (ENC of 90 e
+0.028 us, and the samples span 0.896 to 1.143 us over the five corners. The stretch goals (ENC of 90 e
 at tt, dispersion of 8 e) are not met.
 
 The datasheet (`doc/datasheet.rst`) gives every row per corner, the main curves, the leakage range, the
@@ -106,7 +105,8 @@ capacitance term), and a DC sweep of the CSA and shaper with the servo's output 
 shaper transfer). It then compares the model's 8.047 keV peak with the transistors' and uses about 30
 core-seconds a corner.
 
-The model's curves at tt are made by `make scurves` and `make countrate` and are listed below.
+The model's curves at tt are made by `make scurves` and `make countrate` and are listed below. They
+were made on the circuit before the threshold reference and bias changes of this cut and were not rerun.
 
 | Curve                          | Result                                                                  |
 |--------------------------------|-------------------------------------------------------------------------|
