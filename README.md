@@ -74,14 +74,20 @@ extracted from its drawn layout and the other blocks are schematics. Power is he
 | steady 200 kHz train, threshold over pulse height (own row, `make trains`) | 15 % or less | not rerun on this circuit; 23.4 to 34.0 % on the circuit before it (design review, N1), not met |
 
 Every one of the 100 fixed-seed mismatch samples gives a value. The untrimmed threshold spread is 79.5
-to 87.7 e rms over the samples of each corner and the DAC step 24.4 to 30.6 e. At ss_cold the nominal channel's threshold search and some samples
-reach their operating points only from a nodeset of an operating point that was reached (design notes,
-section 9.9).
+to 87.7 e rms over the samples of each corner and the DAC step 24.4 to 30.6 e. At ss_cold the nominal
+channel's threshold search and some samples reach their operating points only from a nodeset of an
+operating point that was reached (design notes, section 9.9).
 
 The peaking time under mismatch is printed by the trim bench on a pulse of about 1100 e just below the
 threshold (stretch row peaking_samples, which gates nothing). Its sigma over the 20 samples is 0.020 to
-0.028 us, and the samples span 0.896 to 1.143 us over the five corners. The stretch goals (ENC of 90 e
-at tt, dispersion of 8 e) are not met.
+0.028 us, and the samples span 0.896 to 1.143 us over the five corners. The stretch goals are not met:
+the ENC is 115.9 e at tt against 90 e, and the dispersion after trim meets 8 e at ff_hot only.
+
+Two results outside CI are not met and stand in `signoff/pending`. Under mismatch the start-up row is
+missed at ss_cold (`make startup_samples`: 7 of 20 samples within 500 us, 8 between 529 and 850 us,
+3 still outside the band after 2 ms and 2 stalled at SB's edge; the ff_hot samples were not run), and
+at the crossing fs, 1.08 V, -20 C the two AC decks reach no operating point (`make crossings`, every
+other crossing row met; design notes, section 10).
 
 The datasheet (`doc/datasheet.rst`) gives every row per corner, the main curves, the leakage range, the
 recovery after an overrange charge and the power of each block.
@@ -179,8 +185,10 @@ make, runs `make sim` on its clean clone, then `make test`, and prints `signoff/
 
 The project needs `signoff`, the sign-off tool installed on the design machines, together with
 ngspice 45, KLayout and the IHP SG13G2 kit under `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` is
-signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending` with its reason,
-which is the state of the channel in this cut; the CSA core's own configuration ends `SIGNOFF PASS`.
+signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending` with its reason.
+In the CI run of this cut both the channel's and the CSA core's configurations end `SIGNOFF PASS`;
+`signoff/pending` holds the stretch goals and the project's own open items, which the command does not
+judge.
 
 The channel's simulations run with ngspice's options `noopiter` and `rshunt=1e12` (1 TOhm from every
 node). Without them the operating point failed at ss_cold and ff_cold with the extracted core, although
