@@ -154,11 +154,13 @@ notes, section 4.11), and none is built. The fault stands in `signoff/pending`.
 ## CI cost
 
 A clean clone's `time bash .ci/run` with an empty HOME on the 8-core development machine took
-CI_WALL minutes of wall time and CI_CORE core-minutes (CI_USER user, CI_SYS sys) in the CI run of this
-cut, with the model, logic and flow benches and six planted faults. The trim bench takes most of the
-time, about 60 core-seconds a sample and about 115 at ss_cold, where the nominal threshold search
-restarts from a nodeset. On a 2-core machine CI_CORE core-minutes is about CI_HALF minutes, within the
-120-minute limit.
+23.7 minutes of wall time and 153.8 core-minutes (152.3 user, 1.5 sys) in the CI run of this cut, with
+the model, logic and flow benches and six planted faults. That is 3.8 core-minutes over the project's
+budget of 150 core-minutes, which is not met in this cut. On a 2-core machine it is about 77 minutes,
+within the 120-minute limit of CI. The trim bench takes 120 of the core-minutes: about 63 core-seconds a
+sample at ss_hot, ff_cold and ff_hot, 70 at tt and 100 at ss_cold, where the nominal threshold search
+restarts from a nodeset. The run before the restart was built took 120.0 core-minutes, with every
+ss_cold sample failing early.
 
 ## Use
 
