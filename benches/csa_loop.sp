@@ -25,9 +25,28 @@ LBREAK  fb      gate    1g
 CBREAK  gate    drive   1
 VDRIVE  drive   0       dc 0 ac 1
 
+* A true operating point holds MARK at its dc value of 1 V. The transient op
+* that ngspice falls back to after a failed one sees the waveform instead, 0 V.
+VMARK   mark    0       dc 1 pwl(0 0 1 0)
+
 .control
 set num_threads=1
+
+* The configuration's options skip the initial Newton iteration. Where gmin and
+* source stepping then fail (fs, 1.08 V, -20 C), ngspice falls back to a
+* transient op, which the loop break's 1 F and 1 GH make meaningless: MARK then
+* reads 0 V instead of its dc 1 V. The operating point is solved again with the
+* initial iteration, and the ac analysis keeps that setting.
 op
+if v(mark) lt 0.999
+  echo "operating point: transient fallback, solved again with the initial iteration"
+  option noopiter=0
+  op
+  if v(mark) lt 0.999
+    echo "error: the operating point fell back to a transient op"
+    quit 1
+  end
+end
 ac dec 40 100 1g
 let loop = -v(fb)/v(gate)
 let loop_db = db(loop)

@@ -493,15 +493,18 @@ def nominal_photon(session):
     if spacing > SPACING_MAX:
         raise MeasureError(f"the photon tail needs {(settled - LEAD) * 1e6:.1f} us to settle")
     return {"amplitude": amplitude, "baseline": state["baseline"], "target_thr": amplitude / 2,
-            "charge": charge, "spacing": spacing, "gain": amplitude / charge}
+            "charge": charge, "spacing": spacing, "gain": amplitude / charge, "quiet": state}
 
 
-def global_ith(session, photon):
-    # THR - baseline is affine in ITH, so a second point gives the current
+def global_ith(session, photon, points):
+    # THR - baseline is affine in ITH, so a second point gives the current. The first of
+    # the points is the photon run's quiet state at ITH_START. Each point measured joins
+    # the list, so that a search that another deck takes over goes on from them.
     target = photon["target_thr"]
-    first = session.operating_point(ITH_START, lib.CODE_MID)
-    other = ITH_START * lib.probe_ratio(above(first), target)
-    points = [(ITH_START, above(first)), (other, above(session.operating_point(other, lib.CODE_MID)))]
+    if len(points) == 1:
+        first, above_first = points[0]
+        other = first * lib.probe_ratio(above_first, target)
+        points.append((other, above(session.operating_point(other, lib.CODE_MID))))
     ith = lib.solve_ith(*points[-2], *points[-1], target)
 
     # the DAC leaves its linear range near the rail, so refine on the two latest points
@@ -522,22 +525,24 @@ def global_ith(session, photon):
 # ==============================================================================
 
 def nominal_ith(bench):
-    # Where an operating point at a new ITH is not reached, the search runs again on a
-    # deck that starts from the nominal channel's own operating point at ITH_START.
-    # The plain deck skips the longer stepping, which costs more than the second deck.
+    # Where an operating point at a new ITH is not reached, the search goes on from the
+    # points it has, on a deck that starts from the nominal channel's own operating point
+    # at ITH_START. The plain deck skips the longer stepping, which costs more than the
+    # second deck.
     start = bench.folder / "trim_start_nodeset.inc"
     with Session(bench, "nominal", bench.nominal, TAIL_RUN) as nominal:
         photon = nominal_photon(nominal)
+        points = [(ITH_START, above(photon["quiet"]))]
         nominal.paths = SOLVER_PATHS[:1]
         try:
-            ith = global_ith(nominal, photon)
+            ith = global_ith(nominal, photon, points)
             return ith, photon, nominal.write_nodeset(ith, lib.CODE_MID, bench.nodeset)
         except MeasureError as error:
             if not lib.unsolved(str(error)):
                 raise
         nominal.write_nodeset(ITH_START, lib.CODE_MID, start)
     with Session(bench, "nominal_nodeset", bench.nominal, TAIL_RUN, start) as nominal:
-        ith = global_ith(nominal, photon)
+        ith = global_ith(nominal, photon, points)
         return ith, photon, nominal.write_nodeset(ith, lib.CODE_MID, bench.nodeset)
 
 
