@@ -982,6 +982,35 @@ def test_an_unsolved_nominal_search_starts_from_its_first_operating_point(fake_b
     assert "trim_start_nodeset.inc" not in (fake_bench / "trim_01_nominal.sp").read_text()
 
 
+def record_operating_points(monkeypatch):
+    points = []
+    original = trim.Session.operating_point
+
+    def recorded(session, ith, code):
+        points.append((session.name, round(ith * 1e12)))
+        return original(session, ith, code)
+
+    monkeypatch.setattr(trim.Session, "operating_point", recorded)
+    return points
+
+
+def test_the_nominal_search_starts_from_the_photon_run(fake_bench, capsys, monkeypatch):
+    points = record_operating_points(monkeypatch)
+    run_command(fake_bench, capsys, behavioural_channel())
+    nominal = [ith for name, ith in points if name == "trim_01_nominal"]
+    assert nominal and 40000 not in nominal
+    assert nominal[0] in (32000, 50000)
+
+
+def test_a_nominal_search_taken_over_keeps_its_points(fake_bench, capsys, monkeypatch):
+    points = record_operating_points(monkeypatch)
+    run_command(fake_bench, capsys, behavioural_channel(unsolved=NOMINAL_UNSOLVED))
+    plain = [ith for name, ith in points if name == "trim_01_nominal"]
+    taken = [ith for name, ith in points if name == "trim_02_nominal_nodeset"]
+    assert len(plain) == 1 and plain[0] in (32000, 50000)
+    assert taken[0] == plain[0] and 40000 not in taken
+
+
 def test_a_nominal_search_that_neither_deck_solves_fails(fake_bench):
     unsolved = 'not sample and abs(params["ith"] - 40e-9) > 1e-12'
     (fake_bench.parent / "bin" / "ngspice").write_text(behavioural_channel(unsolved=unsolved))
