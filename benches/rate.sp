@@ -35,11 +35,13 @@ set supply_dc = $&supply_dc
 * ======================================================================
 * threshold search
 * ======================================================================
-* Each step runs the train deck up to its first train pulse, so THR and the
-* baseline are taken exactly as the train run takes them, with the tail of
-* the isolated pulse still in the baseline. ITH moves by secant steps on the
-* error until it is within 0.25 mV, leaving room for the train run's own
-* time steps inside the 1 mV of the row.
+* Each step runs the train deck up to its first train pulse and pauses there,
+* so THR and the baseline are taken exactly as the train takes them, with the
+* tail of the isolated pulse still in the baseline. The step that meets the
+* tolerance resumes into the train. Deleting the pause deletes the save list
+* too, so the list is given again. ITH moves by secant steps on the error
+* until it is within 0.25 mV, leaving room for the train run's own time steps
+* inside the 1 mV of the row.
 let tolerance = 0.25m
 let steps_max = 8
 let ith_now = 40n
@@ -52,7 +54,10 @@ while k < steps_max
   alterparam ith = $ith_now
   reset
   alter @vdd[pwl] = [ 0 $supply_dc 1 $supply_dc ]
-  tran 0.2u 59u
+  delete all
+  save v(xdut.vsh) v(xdut.thr) v(out) v(vdd) i(vbias) v(inj) v(in)
+  stop when time > 59u
+  tran 0.2u 312u
   meas tran base_search avg v(xdut.vsh) from=10u to=20u
   meas tran peak_search max v(xdut.vsh) from=20u to=35u
   meas tran thr_search avg v(xdut.thr) from=45u to=59u
@@ -89,10 +94,8 @@ set ith_set = $&ith_now
 * ======================================================================
 * train of 50 pulses
 * ======================================================================
-alterparam ith = $ith_set
-reset
-alter @vdd[pwl] = [ 0 $supply_dc 1 $supply_dc ]
-tran 0.2u 312u
+delete all
+resume
 meas tran base avg v(xdut.vsh) from=10u to=20u
 meas tran peak max v(xdut.vsh) from=20u to=35u
 meas tran thr_run avg v(xdut.thr) from=45u to=59u
