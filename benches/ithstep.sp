@@ -25,8 +25,15 @@ reset
 alter @vdd[pwl] = [ 0 $supply_dc 1 $supply_dc ]
 op
 
-* A stepped operating point that only a transient op reaches is replaced by
-* the end of a 2 ms run after the step, which must have stopped moving.
+* A stepped operating point that gmin and source stepping miss is solved again
+* with the initial iteration that the configuration's options skip. One that
+* only a transient op reaches is replaced by the end of a 2 ms run after the
+* step, which must have stopped moving.
+if v(mark) lt 0.999
+  echo "note: the operating point at the stepped ITH fell back to a transient op, solved again with the initial iteration"
+  option noopiter=0
+  op
+end
 if v(mark) lt 0.999
   echo "note: the operating point at the stepped ITH fell back to a transient op, final value from a 2 ms run"
   set tstop = 2m
