@@ -3,6 +3,7 @@
 #  trim.py   threshold trim of one corner and mismatch sample
 # ==============================================================================
 
+import contextlib
 import math
 import resource
 import subprocess
@@ -80,13 +81,14 @@ class Bench(lib.SignoffRun):
         self.retries = 0
         self.resolved = 0
         self.restarted = 0
+        self.resets = 0
         self.draws = {}
 
 
 class Session:
     # One ngspice process on one header, driven through its pipe, so the kit is loaded
     # once and the next staircase can follow from the last one.
-    def __init__(self, bench, name, header, spacing, nodeset=None):
+    def __init__(self, bench, name, header, spacing, nodeset=None, ith=ITH_START, code=lib.CODE_MID):
         self.bench = bench
         self.header = header
         self.spacing = spacing
@@ -97,6 +99,8 @@ class Session:
         self.deck = bench.folder / f"{self.name}.sp"
         self.log = bench.folder / f"{self.name}.log"
         self.marks = 0
+        self.parameters = (f"{ith:.6e}", code)
+        self.held = False
         self.deck.write_text(self.netlist())
         self.log.write_text("")
         (bench.folder / ".spiceinit").write_text(bench.spiceinit)
@@ -105,6 +109,7 @@ class Session:
                                         stderr=subprocess.STDOUT, text=True, bufsize=1)
         try:
             self.checked(["set num_threads=1", "set wr_singlescale", "set wr_vecnames"])
+            self.cinj = self.deck_cinj()
         except MeasureError:
             self.process.kill()
             self.process.wait()
@@ -138,12 +143,11 @@ class Session:
         lines += [f".include {path}" for path in includes]
         if self.nodeset is not None:
             lines.append(f".include {self.nodeset}")
-        lines += [f".param ith = {ITH_START:.6e}", f".param trim = {lib.CODE_MID}"]
-        lines += [f".param q{index} = 0" for index in range(1, PULSES + 1)]
+        lines += [f".param ith = {self.parameters[0]}", f".param trim = {self.parameters[1]}"]
         lines += [
-            lib.staircase_source("VINJ", "injs", "0", LEAD, self.spacing, RISE, PULSES).rstrip(),
+            lib.staircase_source("VINJ", "injs", "0", LEAD, self.spacing, RISE, PULSES, ["0"] * PULSES).rstrip(),
             ".options method=gear reltol=1e-4 trtol=1 noopiter rshunt=1e12",
-            ".meas tran cinj_deck param='cinj'",
+            ".csparam cinj_deck = 'cinj'",
             ".save " + " ".join(VECTORS),
             ".end",
         ]
@@ -180,12 +184,36 @@ class Session:
             raise MeasureError(f"{self.deck.name}: {error}") from None
         return text
 
+    def deck_cinj(self):
+        # The deck's Cinj turns electrons into volts at the source. It is read at the print's
+        # own 7 digits, because numdgt, once set, also cuts the digits of wrdata.
+        cinj = lib.log_value(self.checked(["print cinj_deck"]), "cinj_deck")
+        if cinj <= 0:
+            raise MeasureError(f"{self.deck.name}: deck gives Cinj as {cinj:.6g} F")
+        return cinj
+
     def prepare(self, ith, code, levels):
-        # reset drops every alter, so the supply is held again after it
-        lines = [f"alterparam ith = {ith:.6e}", f"alterparam trim = {code}"]
-        lines += [f"alterparam q{index} = {level:.3f}" for index, level in enumerate(levels, 1)]
-        lines += ["reset", f"alter @vdd[pwl] = [ 0 {self.bench.vdd} 1 {self.bench.vdd} ]"]
+        # ITH and the code are parameters of the supply sources, which only a reset takes in.
+        # A reset drops every alter, so the supply is held again after it. The staircase is an
+        # alter of its own, so a run at the ITH and code of the last one keeps the circuit and
+        # starts from the same operating point, whether that run ended or was paused.
+        parameters = (f"{ith:.6e}", code)
+        volts = [level * lib.ELECTRON / self.cinj for level in levels]
+        lines = []
+        if parameters != self.parameters:
+            lines += [f"alterparam ith = {parameters[0]}", f"alterparam trim = {code}", "reset"]
+            self.held = False
+            self.bench.resets += 1
+        if not self.held:
+            lines.append(f"alter @vdd[pwl] = [ 0 {self.bench.vdd} 1 {self.bench.vdd} ]")
+        lines.append(lib.staircase_alter("vinj", volts, LEAD, self.spacing, RISE))
+        self.parameters = None
         self.checked(lines)
+        self.parameters, self.held = parameters, True
+
+    def unsettled(self):
+        # a failed run or other solver options call for a reset before the next run
+        self.parameters = None
 
     def operating_point(self, ith, code):
         # The point is the first instant of a short quiet transient, and its last instant
@@ -199,10 +227,13 @@ class Session:
         names = [f"{edge}_{name}" for name in OP_NODES for edge in ("start", "end")]
         for attempt, options in enumerate(self.paths, 1):
             self.prepare(ith, code, [0.0] * PULSES)
+            if options:
+                self.unsettled()
             try:
                 text = self.checked([*options, "delete all", run, *lines, "print " + " ".join(names)])
                 break
             except MeasureError as error:
+                self.unsettled()
                 if not lib.unsolved(str(error)) or attempt == len(self.paths):
                     raise
                 self.bench.resolved += 1
@@ -241,10 +272,12 @@ class Session:
             self.prepare(ith, code, levels)
             try:
                 if options:
+                    self.unsettled()
                     self.checked(list(options))
-                text, reached = self.pulses(pauses, step, stop, extra)
+                reached = self.pulses(pauses, step, stop, extra)
                 break
             except MeasureError as error:
+                self.unsettled()
                 if index < len(steps) - 1 and "Timestep too small" in str(error):
                     self.bench.retries += 1
                     index += 1
@@ -262,7 +295,7 @@ class Session:
         data = lib.read_waveform(wave, VECTORS)
         cinj = lib.log_value(written, CINJ_DEVICE)
         data["cinj"] = cinj
-        data["cinj_scale"] = cinj / lib.log_repeated(text + written, "cinj_deck")
+        data["cinj_scale"] = cinj / self.cinj
 
         # every run on one header must repeat its mismatch draw, and Cinj shows it
         drawn = self.bench.draws.setdefault(self.header, cinj)
@@ -273,7 +306,6 @@ class Session:
         return data, times[:reached] if extra is not None else times
 
     def pulses(self, pauses, step, stop, extra):
-        text = ""
         fired = None
         start = f"tran {PRINT_STEP:.3e} {stop:.6e} 0 {step:.3e}"
         for index, pause in enumerate(pauses):
@@ -285,26 +317,29 @@ class Session:
             lines.append(start if index == 0 else "resume")
             lines.append("print maximum(v(out))")
             answer = self.checked(lines)
-            text += answer
             if extra is None:
                 continue
             if fired is None and lib.log_value(answer, "maximum(v(out))") > self.bench.vdd / 2:
                 fired = index
             if fired is not None and index >= fired + extra:
-                return text, index + 1
-        return text, len(pauses)
+                return index + 1
+        return len(pauses)
 
 
 class Route:
     # The sample's plain deck, and a second deck on the same header that starts from the
     # nominal operating point, opened when no solver path of the plain deck reaches a point.
     # The deck that answered last is asked first, because a sample's operating point that
-    # failed once tends to fail again at the next code.
-    def __init__(self, bench, header, spacing):
+    # failed once tends to fail again at the next code. The nominal deck writes its point
+    # only then, as most samples never need it.
+    def __init__(self, bench, header, spacing, ith, nominal):
         self.bench = bench
         self.header = header
         self.spacing = spacing
-        self.first = Session(bench, "sample", header, spacing)
+        self.ith = ith
+        self.nominal = nominal
+        self.nodes = None
+        self.first = Session(bench, "sample", header, spacing, ith=ith)
         self.other = None
 
     def __enter__(self):
@@ -323,7 +358,9 @@ class Route:
             if not lib.unsolved(str(error)):
                 raise
         if self.other is None:
-            self.other = Session(self.bench, "sample_nodeset", self.header, self.spacing, self.bench.nodeset)
+            self.nodes = self.nominal.write_nodeset(self.ith, lib.CODE_MID, self.bench.nodeset)
+            self.other = Session(self.bench, "sample_nodeset", self.header, self.spacing, self.bench.nodeset,
+                                 self.ith)
         self.bench.restarted += 1
         answer = getattr(self.other, method)(*arguments)
         self.first, self.other = self.other, self.first
@@ -524,36 +561,38 @@ def global_ith(session, photon, points):
 #  Trim
 # ==============================================================================
 
-def nominal_ith(bench):
+def nominal_ith(bench, sessions):
     # Where an operating point at a new ITH is not reached, the search goes on from the
     # points it has, on a deck that starts from the nominal channel's own operating point
     # at ITH_START. The plain deck skips the longer stepping, which costs more than the
-    # second deck.
+    # second deck. The deck that reached ITH stays open for the sample's nodeset.
     start = bench.folder / "trim_start_nodeset.inc"
-    with Session(bench, "nominal", bench.nominal, TAIL_RUN) as nominal:
+    with contextlib.ExitStack() as plain:
+        nominal = plain.enter_context(Session(bench, "nominal", bench.nominal, TAIL_RUN))
         photon = nominal_photon(nominal)
         points = [(ITH_START, above(photon["quiet"]))]
         nominal.paths = SOLVER_PATHS[:1]
         try:
             ith = global_ith(nominal, photon, points)
-            return ith, photon, nominal.write_nodeset(ith, lib.CODE_MID, bench.nodeset)
+            sessions.enter_context(plain.pop_all())
+            return ith, photon, nominal
         except MeasureError as error:
             if not lib.unsolved(str(error)):
                 raise
         nominal.write_nodeset(ITH_START, lib.CODE_MID, start)
-    with Session(bench, "nominal_nodeset", bench.nominal, TAIL_RUN, start) as nominal:
-        ith = global_ith(nominal, photon, points)
-        return ith, photon, nominal.write_nodeset(ith, lib.CODE_MID, bench.nodeset)
+    nominal = sessions.enter_context(Session(bench, "nominal_nodeset", bench.nominal, TAIL_RUN, start))
+    return global_ith(nominal, photon, points), photon, nominal
 
 
 def main():
     started = time.monotonic()
     bench = Bench()
 
-    ith, photon, nodes = nominal_ith(bench)
-    gain = photon["gain"]
+    with contextlib.ExitStack() as sessions:
+        ith, photon, nominal = nominal_ith(bench, sessions)
+        gain = photon["gain"]
+        sample = sessions.enter_context(Route(bench, bench.header, photon["spacing"], ith, nominal))
 
-    with Route(bench, bench.header, photon["spacing"]) as sample:
         # mid-scale, predicted from the sample's own operating point
         quiet = {lib.CODE_MID: sample.operating_point(ith, lib.CODE_MID)}
         predicted = lib.predicted_threshold(quiet[lib.CODE_MID]["thr"], quiet[lib.CODE_MID]["baseline"], gain)
@@ -589,12 +628,14 @@ def main():
     }
     print(lib.format_figures(figures))
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    nodeset = (f"a nodeset of {sample.nodes} nominal node voltages" if sample.nodes is not None
+               else "a nodeset of the nominal operating point")
     print(f"trim: {bench.sessions} ngspice processes, {bench.transients} transients, {bench.retries} repeated "
-          f"with the finer step, {bench.resolved} on another solver path, {usage.ru_utime + usage.ru_stime:.1f} core-s in ngspice, "
+          f"with the finer step, {bench.resolved} on another solver path, {bench.resets} resets, "
+          f"{usage.ru_utime + usage.ru_stime:.1f} core-s in ngspice, "
           f"{time.monotonic() - started:.0f} s in all, baseline drift {state['drift'] * 1e3:.3f} mV "
           f"in one mid-scale transient", file=sys.stderr)
-    print(f"trim: {bench.restarted} runs of the sample restarted from a nodeset of {nodes} nominal node "
-          f"voltages, peaking time "
+    print(f"trim: {bench.restarted} runs of the sample restarted from {nodeset}, peaking time "
           f"{state['tpeak'] * 1e6:.4f} us on a pulse of {state['tpeak_charge']:.0f} e below the threshold",
           file=sys.stderr)
 

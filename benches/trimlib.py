@@ -121,14 +121,6 @@ def log_value(text, name):
     return values[0]
 
 
-def log_repeated(text, name):
-    # a value that ngspice may print more than once, always the same
-    values = set(logged_values(text, name))
-    if len(values) > 1:
-        raise MeasureError(f"ngspice log gives {name} as {len(values)} different values")
-    return values.pop()
-
-
 def unsolved(message):
     # an operating point that no stepping reached
     return bool(re.search(r"source stepping failed|transient op started", message, re.IGNORECASE))
@@ -252,21 +244,42 @@ def staircase(charges, first, spacing):
     return [first + index * spacing for index in range(len(charges))]
 
 
-def staircase_source(name, plus, minus, first, spacing, rise, count):
-    # cumulative levels q1 .. qN in electrons, set with alterparam and scaled by the deck's own cinj
+def staircase_corners(values, first, spacing, rise):
+    # pwl corners of a staircase from its levels as written, zero up to the first pulse
+    entries = ["0 0", f"{first * 1e6:.6f}u 0"]
+    for index, value in enumerate(values):
+        when = first + index * spacing
+        if index > 0:
+            entries.append(f"{when * 1e6:.6f}u {values[index - 1]}")
+        entries.append(f"{(when + rise) * 1e6:.6f}u {value}")
+    return entries
+
+
+def staircase_source(name, plus, minus, first, spacing, rise, count, values=None):
+    # cumulative levels q1 .. qN in electrons, set with alterparam and scaled by the deck's own cinj,
+    # unless the levels are given
     if count < 1:
         raise MeasureError("staircase source without pulses")
-    entries = ["0 0", f"{first * 1e6:.6f}u 0"]
-    for index in range(1, count + 1):
-        when = first + (index - 1) * spacing
-        if index > 1:
-            entries.append(f"{when * 1e6:.6f}u {{q{index - 1}*echarge/cinj}}")
-        entries.append(f"{(when + rise) * 1e6:.6f}u {{q{index}*echarge/cinj}}")
+    if values is None:
+        values = [f"{{q{index}*echarge/cinj}}" for index in range(1, count + 1)]
+    elif len(values) != count:
+        raise MeasureError(f"staircase source of {count} pulses given {len(values)} levels")
+    entries = staircase_corners(values, first, spacing, rise)
     lines = [f"{name} {plus} {minus} pwl("]
     for start in range(0, len(entries), 4):
         lines.append("+ " + "  ".join(entries[start:start + 4]))
     lines.append("+ )")
     return "\n".join(lines) + "\n"
+
+
+def staircase_alter(name, volts, first, spacing, rise):
+    # the same corners with new levels, which a run takes without a reset
+    if not volts:
+        raise MeasureError("staircase source without pulses")
+    if not all(math.isfinite(value) for value in volts):
+        raise MeasureError("staircase level is not a finite number")
+    entries = staircase_corners([f"{value:.16e}" for value in volts], first, spacing, rise)
+    return f"alter @{name}[pwl] = [ " + "  ".join(entries) + " ]"
 
 
 def staircase_levels(charges, count):

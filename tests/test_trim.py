@@ -122,22 +122,6 @@ def test_log_value_reads_both_figures():
     assert lib.log_value(CLEAN_LOG, trim.CINJ_DEVICE) == pytest.approx(9.961077e-15)
 
 
-def test_log_repeated_takes_one_value_printed_again():
-    assert lib.log_repeated(CLEAN_LOG + CLEAN_LOG, "cinj_deck") == pytest.approx(1.00061e-14)
-    assert lib.log_repeated(CLEAN_LOG, "cinj_deck") == pytest.approx(1.00061e-14)
-
-
-def test_log_repeated_missing_garbled_or_changing_fails():
-    with pytest.raises(MeasureError):
-        lib.log_repeated(CLEAN_LOG.replace("cinj_deck", "other"), "cinj_deck")
-    with pytest.raises(MeasureError):
-        lib.log_repeated("cinj_deck = 1e-14\ncinj_deck = failed\n", "cinj_deck")
-    with pytest.raises(MeasureError):
-        lib.log_repeated("cinj_deck = 1e-14\ncinj_deck = 2e-14\n", "cinj_deck")
-    with pytest.raises(MeasureError):
-        lib.log_repeated("cinj_deck = 2e-14\ncinj_deck = 1e-14\n", "cinj_deck")
-
-
 def test_log_value_missing_or_garbled_fails():
     with pytest.raises(MeasureError):
         lib.log_value(CLEAN_LOG.replace("cinj_deck", "other"), "cinj_deck")
@@ -267,6 +251,28 @@ def test_staircase_source_steps_at_each_pulse():
     assert [name for _, _, name in entries] == ["", "q1", "q1", "q2", "q2", "q3"]
     with pytest.raises(MeasureError):
         lib.staircase_source("VINJ", "injs", "0", 30e-6, 17e-6, 10e-9, 0)
+
+
+def corners(text):
+    words = text.split()
+    return list(zip(words[::2], words[1::2]))
+
+
+def test_staircase_alter_keeps_the_corners_of_the_source():
+    source = lib.staircase_source("VINJ", "injs", "0", 30e-6, 17e-6, 10e-9, 3, ["0"] * 3)
+    held = corners(" ".join(line[1:] for line in source.splitlines()[1:-1]))
+    command = lib.staircase_alter("vinj", [0.016, 0.032, 0.032], 30e-6, 17e-6, 10e-9)
+    assert command.startswith("alter @vinj[pwl] = [ ") and command.endswith(" ]")
+    altered = corners(command[command.index("= [") + 3:-1])
+    assert [when for when, _ in altered] == [when for when, _ in held]
+    assert {level for _, level in held} == {"0"}
+    assert [float(level) for _, level in altered] == [0.0, 0.0, 0.016, 0.016, 0.032, 0.032, 0.032]
+    with pytest.raises(MeasureError):
+        lib.staircase_alter("vinj", [0.016, math.nan], 30e-6, 17e-6, 10e-9)
+    with pytest.raises(MeasureError):
+        lib.staircase_alter("vinj", [], 30e-6, 17e-6, 10e-9)
+    with pytest.raises(MeasureError):
+        lib.staircase_source("VINJ", "injs", "0", 30e-6, 17e-6, 10e-9, 3, ["0"] * 2)
 
 
 def test_coarse_step_balances_both_passes():
@@ -561,6 +567,9 @@ for line in sys.stdin:
         shutil.copy("fake.txt", words[1])
     elif words[0] == "print" and words[1].startswith("@"):
         print("".join(row for row in log.splitlines(True) if row.startswith("@")), flush=True)
+    elif words[0] == "print" and words[1] == "cinj_deck":
+        rows = [row for row in log.splitlines(True) if row.startswith("cinj_deck ")]
+        print("".join(rows) or "Warning from checkvalid: vector cinj_deck is not available", flush=True)
     elif words[0] == "print":
         print(f"{words[1]} = 0", flush=True)
     elif words[0] == "quit":
@@ -606,7 +615,8 @@ def test_bench_reads_a_clean_run(fake_bench):
     assert spiceinit.count("osdi ") == 2
     assert f"setcs sourcepath = ( {Path.cwd()} )" in spiceinit
     deck = (fake_bench / "trim_01_photon.sp").read_text()
-    assert ".param ith = " in deck and ".param trim = 16" in deck and ".param q40 = 0" in deck
+    assert ".param ith = " in deck and ".param trim = 16" in deck and ".param q" not in deck
+    assert ".csparam cinj_deck = 'cinj'" in deck and ".meas" not in deck
     assert f".include {fake_bench / 'header.spice'}" in deck
     assert ".save " + " ".join(trim.VECTORS) in deck and "vbld" not in deck
     assert "cinj_deck" in (fake_bench / "trim_01_photon.log").read_text()
@@ -619,6 +629,15 @@ def test_bench_fails_on_a_log_without_cinj(fake_bench):
     with pytest.raises(MeasureError):
         with trim.Session(bench, "photon", bench.header, SPACING) as session:
             session.transient("photon", 200e-9, 16, [1000.0], trim.STAIR_STEPS)
+
+
+@pytest.mark.parametrize("line", ["", "cinj_deck = failed\n", "cinj_deck = 0\n", "cinj_deck = -1e-14\n"])
+def test_bench_fails_without_the_deck_cinj(fake_bench, line):
+    (fake_bench / "fake.log").write_text(CLEAN_LOG.replace("cinj_deck           =  1.00061e-14\n", line))
+    bench = trim.Bench()
+    with pytest.raises(MeasureError, match="cinj_deck|Cinj"):
+        with trim.Session(bench, "photon", bench.header, SPACING):
+            pass
 
 
 def test_bench_fails_when_the_mismatch_draw_changes(fake_bench):
@@ -704,7 +723,8 @@ def test_command_exits_non_zero_without_its_environment(tmp_path):
 
 # Linear channel: 30 uV/e at the shaper, THR = VREF + RTH ITH (1 + code/70), and a
 # mismatch header adds a comparator offset of 200 e and shrinks Cinj by 0.4 %.
-# Parameters change on reset only, and a run pauses at its stop condition.
+# Parameters change on reset only, a reset drops the staircase and the supply's hold,
+# and a run pauses at its stop condition. Every command is kept in fake_commands.txt.
 FAKE_CHANNEL = r"""#!/usr/bin/env python3
 import re, sys
 from pathlib import Path
@@ -719,15 +739,24 @@ scale = 0.996 if sample else 1.0
 offset = 200 * GAIN if sample else 0.0
 params = {name: float(value) for name, value in re.findall(r"^\.param (\w+) = (\S+)", deck, re.M)}
 pending = {}
-source = re.findall(r"([0-9.]+)u (0|\{(q\d+)\*echarge/cinj\})", deck)
+block = re.search(r"^VINJ injs 0 pwl\((.*?)^\+ \)", deck, re.M | re.S).group(1).replace("+", " ").split()
+CINJ, ELECTRON = 1.0e-14, 1.602176634e-19
+
+def corners(words):
+    return [(float(when[:-1]) * 1e-6 if when.endswith("u") else float(when), float(level) * CINJ / ELECTRON)
+            for when, level in zip(words[::2], words[1::2])]
+
+held = corners(block)
+source, powered = held, False
 wave, pause, now = None, None, None
 option_seen = False
+commands = open("fake_commands.txt", "a")
 
 def threshold():
     return VREF + RTH * params["ith"] * (1 + params["trim"] / UNITS)
 
 def channel(stop):
-    levels = [(float(when) * 1e-6, params[name] if name else 0.0) for when, _, name in source]
+    levels = source
     edges = [(levels[index][0], (levels[index + 1][1] - levels[index][1]) * scale)
              for index in range(len(levels) - 1) if levels[index + 1][1] > levels[index][1]]
     edges = [edge for edge in edges if edge[0] < stop]
@@ -753,17 +782,26 @@ def upto():
     return wave["time"] <= now
 
 for line in sys.stdin:
+    commands.write(line)
+    commands.flush()
     words = line.split()
     if not words:
         continue
     if words[0] == "echo":
         print(" ".join(words[1:]), flush=True)
+    elif words[0] == "alter" and words[1] == "@vinj[pwl]":
+        source = corners(words[words.index("[") + 1:-1])
+    elif words[0] == "alter" and words[1] == "@vdd[pwl]":
+        powered = True
+    elif words[0] == "print" and words[1] == "cinj_deck":
+        print(f"cinj_deck = {CINJ:.17e}", flush=True)
     elif words[0] == "alterparam":
         pending[words[1]] = float(words[3])
     elif words[0] == "reset":
         params.update(pending)
         pending.clear()
         wave = None
+        source, powered = held, False
         option_seen = False
     elif words[0] == "option":
         option_seen = True
@@ -776,6 +814,8 @@ for line in sys.stdin:
             print("Warning: source stepping failed", flush=True)
             continue
         print("Doing analysis at TEMP = 27.000000")
+    elif words[0] == "tran" and not powered:
+        print("Error: VDD still ramps from 0 V", flush=True)
     elif words[0] == "tran":
         tmax, stop = float(words[4]), float(words[2])
         if UNSOLVED:
@@ -902,6 +942,65 @@ def test_staircase_margin_pulse_crosses_into_the_next_transient(fake_bench):
     assert not (fake_bench / "trim_01_nominal_fine_3.txt").exists()
 
 
+def runs_after_reset(folder):
+    # for each tran, whether a reset came since the last one, and whether the staircase was set
+    runs, reset, staircase = [], False, False
+    for line in (folder / "fake_commands.txt").read_text().splitlines():
+        if line == "reset":
+            reset, staircase = True, False
+        elif line.startswith("alter @vinj[pwl]"):
+            staircase = True
+        elif line.startswith("tran "):
+            runs.append((reset, staircase))
+            reset, staircase = False, False
+    return runs
+
+
+def test_a_staircase_at_the_same_ith_and_code_runs_without_a_reset(fake_bench):
+    (fake_bench.parent / "bin" / "ngspice").write_text(behavioural_channel())
+    bench = trim.Bench()
+    ith = (0.5 * 2235 * 30e-6 + 0.05) / (150e3 * (1 + 16 / 70))
+    charges = [600.0 + 100.0 * index for index in range(12)]
+    with trim.Session(bench, "nominal", bench.nominal, SPACING) as session:
+        session.operating_point(ith, 16)
+        counts, _, _ = trim.run_staircase(session, "fine", ith, 16, charges, 1)
+        assert counts == [0, 0, 0, 0, 0, 0, 1, 1]
+        counts, _, _ = trim.run_staircase(session, "code", ith, 17, charges[:4], 1)
+        assert counts == [0, 0, 0, 0]
+        counts, _, _ = trim.run_staircase(session, "ith", 0.9 * ith, 17, charges[1:5], 1)
+        assert counts == [0, 0, 1, 1]
+        counts, _, _ = trim.run_staircase(session, "again", 0.9 * ith, 17, charges[1:5], 1)
+        assert counts == [0, 0, 1, 1]
+    assert runs_after_reset(fake_bench) == [(True, True), (False, True), (False, True), (True, True),
+                                            (True, True), (False, True)]
+    assert bench.resets == 3
+
+
+def test_a_deck_opened_at_its_ith_and_code_runs_without_a_reset(fake_bench):
+    (fake_bench.parent / "bin" / "ngspice").write_text(behavioural_channel())
+    bench = trim.Bench()
+    ith = (0.5 * 2235 * 30e-6 + 0.05) / (150e3 * (1 + 16 / 70))
+    with trim.Session(bench, "sample", bench.header, SPACING, ith=ith, code=17) as session:
+        assert f".param ith = {ith:.6e}" in session.deck.read_text() and ".param trim = 17" in session.deck.read_text()
+        counts, _, _ = trim.run_staircase(session, "code", ith, 17, [900.0, 1000.0, 1100.0, 1200.0], 1)
+        assert counts == [0, 0, 0, 0]
+        session.operating_point(ith, 16)
+    assert runs_after_reset(fake_bench) == [(False, True), (True, True)]
+    assert bench.resets == 1
+
+
+def test_a_failed_run_resets_before_the_next(fake_bench):
+    stall = 'tmax == 1e-6 and "stalled" not in globals() and not globals().update(stalled=1)'
+    (fake_bench.parent / "bin" / "ngspice").write_text(behavioural_channel(stall))
+    bench = trim.Bench()
+    ith = (0.5 * 2235 * 30e-6 + 0.05) / (150e3 * (1 + 16 / 70))
+    with trim.Session(bench, "nominal", bench.nominal, SPACING) as session:
+        session.transient("first", ith, 16, [600.0], trim.STAIR_STEPS)
+        session.transient("second", ith, 16, [600.0], trim.STAIR_STEPS)
+    assert bench.retries == 1
+    assert runs_after_reset(fake_bench) == [(True, True), (True, True), (False, True)]
+
+
 def test_a_stalled_run_is_repeated_once_with_the_finer_step(fake_bench, capsys):
     figures, err = run_command(fake_bench, capsys, behavioural_channel("sample and tmax == 1e-6"))
     assert "ith_na" in figures
@@ -942,6 +1041,7 @@ def test_a_solved_sample_keeps_its_plain_deck(fake_bench, capsys):
     figures, err = run_command(fake_bench, capsys, behavioural_channel(unsolved="sample and nodeset"))
     assert "ith_na" in figures and "trim: 0 runs of the sample restarted" in err
     assert not (fake_bench / "trim_03_sample_nodeset.sp").exists()
+    assert not (fake_bench / "trim_nodeset.inc").exists()
 
 
 def test_a_sample_that_neither_deck_solves_fails(fake_bench):
