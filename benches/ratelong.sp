@@ -46,13 +46,13 @@ end
 * The operating point is solved at the first run's ITH, and ITH steps to the
 * solved value at 1 us. The servo's capacitor is cut twentyfold, so that it
 * settles within the run. Its balance point does not depend on its speed, and
-* one pulse moves VS by about 1 mV (about 0.4 fC into 0.4 pF).
+* one pulse moves VS by about 1 mV (about 0.8 fC into 0.8 pF).
 let ith_ratio = $ith_set/40n - 1
 alterparam ith_step = $&ith_ratio
 alterparam ith_time = 1u
 alterparam train_start = 60u
 reset
-alter @c.xdut.xsv.xcs.c1[capacitance] = 0.4p
+alter @c.xdut.xsv.xcs.c1[capacitance] = 0.8p
 alter @vdd[pwl] = [ 0 $supply_dc 1 $supply_dc ]
 tran 0.2u 1260u
 meas tran base_start avg v(xdut.vsh) from=40u to=59u

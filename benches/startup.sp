@@ -10,6 +10,25 @@ VINJ    injs    0       0
 * that ngspice falls back to after a failed one sees the waveform instead, 0 V.
 VMARK   mark    0       dc 1 pwl(0 0 1 0)
 
+* time steps across SB's edge
+* Two mismatch samples stopped with "timestep too small" at node ibias as SB
+* rose. A bench node with a breakpoint every 0.1 us from 2 us before the edge
+* to 3 us after it makes ngspice take short steps there, which passed them at
+* no cost in run time.
+VBRK    brk     0       pwl(0 0
++ {t_sb-2.0u} 0 {t_sb-1.9u} 1 {t_sb-1.8u} 0 {t_sb-1.7u} 1 {t_sb-1.6u} 0
++ {t_sb-1.5u} 1 {t_sb-1.4u} 0 {t_sb-1.3u} 1 {t_sb-1.2u} 0 {t_sb-1.1u} 1
++ {t_sb-1.0u} 0 {t_sb-0.9u} 1 {t_sb-0.8u} 0 {t_sb-0.7u} 1 {t_sb-0.6u} 0
++ {t_sb-0.5u} 1 {t_sb-0.4u} 0 {t_sb-0.3u} 1 {t_sb-0.2u} 0 {t_sb-0.1u} 1
++ {t_sb} 0 {t_sb+0.1u} 1 {t_sb+0.2u} 0 {t_sb+0.3u} 1 {t_sb+0.4u} 0
++ {t_sb+0.5u} 1 {t_sb+0.6u} 0 {t_sb+0.7u} 1 {t_sb+0.8u} 0 {t_sb+0.9u} 1
++ {t_sb+1.0u} 0 {t_sb+1.1u} 1 {t_sb+1.2u} 0 {t_sb+1.3u} 1 {t_sb+1.4u} 0
++ {t_sb+1.5u} 1 {t_sb+1.6u} 0 {t_sb+1.7u} 1 {t_sb+1.8u} 0 {t_sb+1.9u} 1
++ {t_sb+2.0u} 0 {t_sb+2.1u} 1 {t_sb+2.2u} 0 {t_sb+2.3u} 1 {t_sb+2.4u} 0
++ {t_sb+2.5u} 1 {t_sb+2.6u} 0 {t_sb+2.7u} 1 {t_sb+2.8u} 0 {t_sb+2.9u} 1
++ {t_sb+3.0u} 0)
+RBRK    brk     0       1meg
+
 .save v(xdut.vsh) v(xdut.vref) v(irf) v(xdut.vcsa) v(out) v(in) v(mark)
 .control
 set num_threads=1
@@ -38,6 +57,13 @@ alterparam startup = 1
 reset
 set run_end = 2e-3
 tran 0.2u $run_end uic
+
+* A run that stopped early would measure its settling on part of the run.
+let run_stop = time[length(time)-1]
+if run_stop lt $run_end*0.9999
+  echo "error: the start-up transient stopped at $&run_stop s"
+  quit 1
+end
 
 * last entry into the 1 mV band
 * A run that ends outside the band reports its own length, so that a

@@ -15,8 +15,8 @@
 .param tramp     = 10u                 $ supply ramp
 .param startup   = 0                   $ 1 runs the start-up sequence after the ramp
 .param t_su      = 120u                $ CSA start-up switch and bias filter bypass released
-.param t_sul     = 170u                $ servo precharge released
-.param t_sb      = 270u                $ servo boost ended
+.param t_sul     = 240u                $ servo precharge released
+.param t_sb      = 390u                $ servo boost ended
 .param echarge   = 1.602176634e-19
 .param tkelvin   = 'temper + 273.15'
 

@@ -3,42 +3,39 @@
 *******************************************************************************
 .subckt servo VSH VREF VS SUL SB IBSH VDD VSS
 
-* tail, ten half-density shaper fingers in series
-* At 0.5 nA every device is kept at a high density, because a low-density lv
-* device leaks a sizeable part of that at VGS = 0 when hot.
-XMT1  T1    IBSH  VDD   VDD  sg13_lv_pmos w=1u    l=40u  ng=1  $ 0.5 nA PTAT, a twentieth of a shaper finger
+* tail, five half-density shaper fingers in series
+* At 1 nA every device is kept at a high density, because a low-density lv
+* device leaks a sizeable part of that at VGS = 0 when hot. Tail and capacitor
+* are twice those of a 0.5 nA servo, so the time constant and the pull per
+* pulse stay the same while the offset that the shaper's gate current on VS
+* (about 7 pA at the ff corners) leaves against the servo's transconductance
+* is halved. That offset is not present while boosted, so the end of the boost
+* would otherwise leave VSH more than 1 mV from its final value at ff_cold.
+XMT1  T1    IBSH  VDD   VDD  sg13_lv_pmos w=1u    l=40u  ng=1  $ 1 nA PTAT, a tenth of a shaper finger
 XMT2  T2    IBSH  T1    VDD  sg13_lv_pmos w=1u    l=40u  ng=1
 XMT3  T3    IBSH  T2    VDD  sg13_lv_pmos w=1u    l=40u  ng=1
 XMT4  T4    IBSH  T3    VDD  sg13_lv_pmos w=1u    l=40u  ng=1
-XMT5  T5    IBSH  T4    VDD  sg13_lv_pmos w=1u    l=40u  ng=1
-XMT6  T6    IBSH  T5    VDD  sg13_lv_pmos w=1u    l=40u  ng=1
-XMT7  T7    IBSH  T6    VDD  sg13_lv_pmos w=1u    l=40u  ng=1
-XMT8  T8    IBSH  T7    VDD  sg13_lv_pmos w=1u    l=40u  ng=1
-XMT9  T9    IBSH  T8    VDD  sg13_lv_pmos w=1u    l=40u  ng=1
-XMT10 TAIL  IBSH  T9    VDD  sg13_lv_pmos w=1u    l=40u  ng=1
+XMT5  TAIL  IBSH  T4    VDD  sg13_lv_pmos w=1u    l=40u  ng=1
 
 * start-up boost
-* While SB is low an 80 nA tail is added, so the servo settles within the
-* start-up time. The same pair and mirror carry it, so the balance point does
-* not move when the boost ends. While SUL is high the CSA output is not valid
-* yet, so VS is held on VREF instead of winding up against a rail.
+* While SB is low a 160 nA tail is added, so the servo settles within the
+* start-up time. The same pair and mirror carry it, so the balance point moves
+* by less than 1 mV when the boost ends. While SUL is high the CSA output is
+* not valid yet, so VS is held on VREF instead of winding up against a rail.
 * The boost source is switched at its gate, because a drain switch left a
 * current source on a bare node, which the operating point could not solve.
-XMTB  TAIL  BG    VDD   VDD  sg13_lv_pmos w=8u    l=20u  ng=8  $ 80 nA, eight shaper fingers
+XMTB  TAIL  BG    VDD   VDD  sg13_lv_pmos w=16u   l=20u  ng=16 $ 160 nA, sixteen shaper fingers
 XBS   BG    SB    IBSH  VDD  sg13_lv_pmos w=0.5u  l=0.5u ng=1  $ gate to IBSH while SB is low
 XBU   BG    SBN   BU    VDD  sg13_lv_pmos w=0.5u  l=0.5u ng=1  $ gate pulled to VDD while SB is high
 XBUC  BU    IBSH  VDD   VDD  sg13_lv_pmos w=1u    l=20u  ng=1  $ 10 nA, one shaper finger, slews BG
 
 * boost release
-* BG is slewed up by 10 nA, so the boost decays by e in about 8 us and VREF is
-* not kicked through the pair. As the tail falls, the mirror's gate charge
-* leaves through its diode and the 1:3 mirror sinks that much more from VS,
-* which pulled VS about 1.5 mV low for milliseconds. BG's own rise returns
-* most of that charge to VS through XCCV. BG swings more at ss_cold than at
-* ff_hot while the mirror's charge does the reverse, so about 1 mV is left at
-* both ends.
+* BG is slewed up by 10 nA, so VREF is not kicked through the pair. As the tail
+* falls, the mirror's gate charge leaves through its diode and the 1:3 mirror
+* sinks a third of it from VS. On 16 pF that pulls VSH 0.2 to 0.4 mV low,
+* which offsets the boosted balance, higher by about 0.7 mV at ss_cold, so
+* no charge is returned to VS.
 XCBG  BG    VDD   cap_cmim w=30u  l=30u                         $ 1.35 pF beside XMTB's gate
-XCCV  BG    VS    cap_cmim w=3.95u l=3.95u                       $ 23 fF, 0.3 to 0.45 V on BG gives 7 to 10 fC
 XBIN  SBN   SB    VSS   VSS  sg13_lv_nmos w=0.3u  l=0.5u ng=1
 XBIP  SBN   SB    VDD   VDD  sg13_lv_pmos w=0.6u  l=0.5u ng=1
 XSVP  VS    SUL   VREF  VSS  sg13_lv_nmos w=0.15u l=2u   ng=1  $ VS precharge, off it leaks under 1 pA
@@ -53,9 +50,9 @@ XMB   MID   VREF  TAIL  VDD  sg13_lv_pmos w=6u    l=8u   ng=3  $ three units of 
 * 3:1 mirror
 * Thick-oxide NMOS, because an lv NMOS at 0.3 nA stays below 4 UT of VGS at
 * ff_hot and leaks a comparable current at VGS = 0.
-XMND  MID   MID   VSS   VSS  sg13_hv_nmos w=6u    l=10u  ng=3  $ three units, VGS 0.25 to 0.5 V, 0.65 V boosted
+XMND  MID   MID   VSS   VSS  sg13_hv_nmos w=6u    l=10u  ng=3  $ three units, VGS 0.28 to 0.5 V, 0.68 V boosted
 XMNS  VS    MID   VSS   VSS  sg13_hv_nmos w=2u    l=10u  ng=1  $ one unit, a third of XMB's current
 
 * integrating capacitor
-XCS   VS    VSS   cap_cmim w=73u  l=73u                         $ 8 pF, time constant near 2 ms
+XCS   VS    VSS   cap_cmim w=103u l=103u                        $ 16 pF, time constant near 2 ms
 .ends servo
