@@ -6,11 +6,10 @@
 * tail, five half-density shaper fingers in series
 * At 1 nA every device is kept at a high density, because a low-density lv
 * device leaks a sizeable part of that at VGS = 0 when hot. Tail and capacitor
-* are twice those of a 0.5 nA servo, so the time constant and the pull per
-* pulse stay the same while the offset that the shaper's gate current on VS
-* (about 7 pA at the ff corners) leaves against the servo's transconductance
-* is halved. That offset is not present while boosted, so the end of the boost
-* would otherwise leave VSH more than 1 mV from its final value at ff_cold.
+* are both twice those of the 0.5 nA servo before, which keeps the time
+* constant and the pull per pulse and halves the offset that the shaper's gate
+* current on VS (about 7 pA at ff) leaves. The boosted servo does not see that
+* offset, so at the ff corners it was left over when the boost ended.
 XMT1  T1    IBSH  VDD   VDD  sg13_lv_pmos w=1u    l=40u  ng=1  $ 1 nA PTAT, a tenth of a shaper finger
 XMT2  T2    IBSH  T1    VDD  sg13_lv_pmos w=1u    l=40u  ng=1
 XMT3  T3    IBSH  T2    VDD  sg13_lv_pmos w=1u    l=40u  ng=1
@@ -32,9 +31,9 @@ XBUC  BU    IBSH  VDD   VDD  sg13_lv_pmos w=1u    l=20u  ng=1  $ 10 nA, one shap
 * boost release
 * BG is slewed up by 10 nA, so VREF is not kicked through the pair. As the tail
 * falls, the mirror's gate charge leaves through its diode and the 1:3 mirror
-* sinks a third of it from VS. On 16 pF that pulls VSH 0.2 to 0.4 mV low,
-* which offsets the boosted balance, higher by about 0.7 mV at ss_cold, so
-* no charge is returned to VS.
+* sinks a third of it from VS, which pulls VSH 0.3 to 0.5 mV low on 16 pF.
+* That roughly cancels the boosted balance, 0.5 to 0.7 mV high at the slow
+* corners, so no charge is returned to VS.
 XCBG  BG    VDD   cap_cmim w=30u  l=30u                         $ 1.35 pF beside XMTB's gate
 XBIN  SBN   SB    VSS   VSS  sg13_lv_nmos w=0.3u  l=0.5u ng=1
 XBIP  SBN   SB    VDD   VDD  sg13_lv_pmos w=0.6u  l=0.5u ng=1
