@@ -28,8 +28,23 @@ LSERVO  vso     vsi     1g
 CSERVO  vsi     dservo  1
 VSERVO  dservo  0       dc 0 ac 0
 
+* A true operating point holds MARK at its dc value of 1 V. The transient op
+* that ngspice falls back to after a failed one sees the waveform instead, 0 V.
+VMARK   mark    0       dc 1 pwl(0 0 1 0)
+
+* With the configuration's noopiter, gmin and source stepping and the transient
+* op all failed at ss_cold once the servo's tail was 1 nA. The initial Newton
+* iteration solves this deck at every corner.
+.option noopiter=0
+
 .control
 set num_threads=1
+
+op
+if v(mark) lt 0.999
+  echo "error: the operating point fell back to a transient op"
+  quit 1
+end
 
 * VBL replica amplifier, unity feedback on 0.5 pF
 alter @vrep[acmag] = 1
