@@ -38,10 +38,18 @@ set num_threads=1
 * ======================================================================
 * The start-up lines sit in their final state at startup = 0, and the
 * operating point sees the supply's dc value.
+* Where gmin and source stepping fail (one mismatch sample at ss_cold), the
+* operating point is solved again with the initial iteration that the
+* configuration's noopiter skips.
 op
 if v(mark) lt 0.999
-  echo "error: the operating point fell back to a transient op"
-  quit 1
+  echo "note: the operating point fell back to a transient op, solved again with the initial iteration"
+  option noopiter=0
+  op
+  if v(mark) lt 0.999
+    echo "error: the operating point fell back to a transient op"
+    quit 1
+  end
 end
 let vsh_final = v(xdut.vsh)
 let op_balance_mv = (v(xdut.vsh) - v(xdut.vref))*1e3
