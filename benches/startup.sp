@@ -59,8 +59,8 @@ set op_balance_mv = $&op_balance_mv
 * ======================================================================
 * start-up transient
 * ======================================================================
-* The run lasts four times the row's 500 us, because the servo removes the
-* kick at the end of its boost over about 1.2 ms.
+* The run lasts four times the row's 500 us, because the unboosted servo
+* removes what the end of its boost leaves over about 2 ms.
 alterparam startup = 1
 reset
 set run_end = 2e-3
