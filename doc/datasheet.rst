@@ -52,8 +52,8 @@ IRF        current in   1.2 nA at 27 C, rising as T squared, into the reset repl
 ITH        current in   global threshold current, 22.6 to 43.8 nA over the corners for half the 8 keV amplitude
 T0 to T4   digital in   trim code TRIM[4:0], offset binary, 16 is mid-scale, step ITH/18
 SU         digital in   high for the first 120 us after power-up
-SUL        digital in   high for the first 170 us after power-up
-SB         digital in   low for the first 270 us after power-up
+SUL        digital in   high for the first 240 us after power-up
+SB         digital in   low for the first 390 us after power-up
 =========  ===========  ==========================================================
 
 2. Operating conditions

@@ -38,8 +38,8 @@ threshold DAC, and SU, SUL and SB for its start-up sequencer.
 | ITH       | current in  | global threshold current, 22.6 to 43.8 nA over the corners             |
 | TRIM[4:0] | digital in  | trim code, offset binary, 16 is mid-scale, step ITH/18                |
 | SU        | digital in  | high for the first 120 us: IN tied to VBL, bias filters bypassed       |
-| SUL       | digital in  | high for the first 170 us: servo output held on VREF                   |
-| SB        | digital in  | low for the first 270 us: servo boosted to settle within start-up      |
+| SUL       | digital in  | high for the first 240 us: servo output held on VREF                   |
+| SB        | digital in  | low for the first 390 us: servo boosted to settle within start-up      |
 
 ## Results
 
