@@ -50,8 +50,12 @@ ITH_TOLERANCE = 0.1e-3        # THR against half the photon, V
 OP_CHECK      = 10e-6         # quiet transient from each operating point
 OP_DRIFT      = 50e-6         # movement allowed over it, V
 
-# ngspice's own settings, then longer gmin and source stepping
-SOLVER_PATHS  = ((), ("option itl1=400 gminsteps=60 srcsteps=60",))
+# ngspice's own settings, then longer gmin and source stepping, then the initial
+# Newton iteration that the deck's noopiter skips. Options hold for the rest of the
+# session, and the last path failed with the longer stepping still set, so it sets
+# ngspice's defaults again.
+SOLVER_PATHS  = ((), ("option itl1=400 gminsteps=60 srcsteps=60",),
+                 ("option noopiter=0 itl1=100 gminsteps=1 srcsteps=1",))
 
 VECTORS = ["v(out)", "v(xdut.vsh)", "v(xdut.thr)", "v(inj)", "v(in)", "i(vbias)"]
 
@@ -218,9 +222,9 @@ class Session:
     def operating_point(self, ith, code):
         # The point is the first instant of a short quiet transient, and its last instant
         # must agree, so that a false solution fails here rather than in a threshold.
-        # A point that gmin and source stepping cannot reach is tried again on the
-        # other solver paths. The check runs at the finer step, because a stall there has
-        # no retry of its own.
+        # A point that gmin and source stepping cannot reach, or a false one, is tried
+        # again on the other solver paths. The check runs at the finer step, because a
+        # stall there has no retry of its own.
         run = f"tran {PRINT_STEP:.3e} {OP_CHECK:.3e} 0 {STAIR_STEPS[-1]:.3e}"
         lines = [f"let {edge}_{name} = {vector}[{index}]" for name, vector in OP_NODES.items()
                  for edge, index in (("start", "0"), ("end", f"length({vector})-1"))]
@@ -231,18 +235,17 @@ class Session:
                 self.unsettled()
             try:
                 text = self.checked([*options, "delete all", run, *lines, "print " + " ".join(names)])
-                break
+                start = {name: lib.log_value(text, f"start_{name}") for name in OP_NODES}
+                end = {name: lib.log_value(text, f"end_{name}") for name in OP_NODES}
+                try:
+                    return lib.check_settled(start, end, OP_DRIFT, OP_CHECK)
+                except MeasureError as error:
+                    raise MeasureError(f"{self.deck.name}: ITH {ith * 1e9:.3f} nA, code {code}: {error}") from None
             except MeasureError as error:
                 self.unsettled()
                 if not lib.unsolved(str(error)) or attempt == len(self.paths):
                     raise
                 self.bench.resolved += 1
-        start = {name: lib.log_value(text, f"start_{name}") for name in OP_NODES}
-        end = {name: lib.log_value(text, f"end_{name}") for name in OP_NODES}
-        try:
-            return lib.check_settled(start, end, OP_DRIFT, OP_CHECK)
-        except MeasureError as error:
-            raise MeasureError(f"{self.deck.name}: ITH {ith * 1e9:.3f} nA, code {code}: {error}") from None
 
     def write_nodeset(self, ith, code, path):
         # every node of this operating point, as the start of another header's own
@@ -327,11 +330,13 @@ class Session:
 
 
 class Route:
-    # The sample's plain deck, and a second deck on the same header that starts from the
-    # nominal operating point, opened when no solver path of the plain deck reaches a point.
-    # The deck that answered last is asked first, because a sample's operating point that
-    # failed once tends to fail again at the next code. The nominal deck writes its point
-    # only then, as most samples never need it.
+    # The sample's plain deck, and a second deck on the same header that starts from an
+    # operating point, opened when no solver path of the plain deck reaches a point. That
+    # point is the sample's own last one where the plain deck reached one (a sample at
+    # ff_cold reached code 16 but no path reached code 8, from the nominal point either),
+    # and the nominal channel's otherwise. The deck that answered last is asked first,
+    # because a sample's operating point that failed once tends to fail again at the next
+    # code. The nominal deck writes its point only then, as most samples never need it.
     def __init__(self, bench, header, spacing, ith, nominal):
         self.bench = bench
         self.header = header
@@ -339,6 +344,8 @@ class Route:
         self.ith = ith
         self.nominal = nominal
         self.nodes = None
+        self.start = None
+        self.reached = None
         self.first = Session(bench, "sample", header, spacing, ith=ith)
         self.other = None
 
@@ -351,26 +358,43 @@ class Route:
                 session.__exit__(kind, error, trace)
         return False
 
-    def attempt(self, method, *arguments):
+    def attempt(self, method, point, *arguments):
         try:
-            return getattr(self.first, method)(*arguments)
+            answer = getattr(self.first, method)(*arguments)
+            if self.other is None:
+                self.reached = point
+            return answer
         except MeasureError as error:
             if not lib.unsolved(str(error)):
                 raise
         if self.other is None:
-            self.nodes = self.nominal.write_nodeset(self.ith, lib.CODE_MID, self.bench.nodeset)
-            self.other = Session(self.bench, "sample_nodeset", self.header, self.spacing, self.bench.nodeset,
-                                 self.ith)
+            self.other = self.open_other()
         self.bench.restarted += 1
         answer = getattr(self.other, method)(*arguments)
         self.first, self.other = self.other, self.first
         return answer
 
-    def operating_point(self, *arguments):
-        return self.attempt("operating_point", *arguments)
+    def open_other(self):
+        path = self.bench.folder / "trim_sample_nodeset.inc"
+        if self.reached is not None:
+            try:
+                self.nodes = self.first.write_nodeset(*self.reached, path)
+                self.start = "the sample's own operating point at ITH {:.3f} nA, code {}".format(
+                    self.reached[0] * 1e9, self.reached[1])
+            except MeasureError as error:
+                if not lib.unsolved(str(error)):
+                    raise
+        if self.start is None:
+            path = self.bench.nodeset
+            self.nodes = self.nominal.write_nodeset(self.ith, lib.CODE_MID, path)
+            self.start = "the nominal operating point"
+        return Session(self.bench, "sample_nodeset", self.header, self.spacing, path, self.ith)
 
-    def transient(self, *arguments):
-        return self.attempt("transient", *arguments)
+    def operating_point(self, ith, code):
+        return self.attempt("operating_point", (ith, code), ith, code)
+
+    def transient(self, label, ith, code, *arguments):
+        return self.attempt("transient", (ith, code), label, ith, code, *arguments)
 
 
 # ==============================================================================
@@ -628,8 +652,8 @@ def main():
     }
     print(lib.format_figures(figures))
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    nodeset = (f"a nodeset of {sample.nodes} nominal node voltages" if sample.nodes is not None
-               else "a nodeset of the nominal operating point")
+    nodeset = (f"a nodeset of {sample.nodes} node voltages of {sample.start}" if sample.nodes is not None
+               else "a nodeset of an operating point")
     print(f"trim: {bench.sessions} ngspice processes, {bench.transients} transients, {bench.retries} repeated "
           f"with the finer step, {bench.resolved} on another solver path, {bench.resets} resets, "
           f"{usage.ru_utime + usage.ru_stime:.1f} core-s in ngspice, "

@@ -122,8 +122,9 @@ def log_value(text, name):
 
 
 def unsolved(message):
-    # an operating point that no stepping reached
-    return bool(re.search(r"source stepping failed|transient op started", message, re.IGNORECASE))
+    # an operating point that no stepping reached, or a false one that a quiet run leaves
+    return bool(re.search(r"source stepping failed|transient op started|operating point is not settled",
+                          message, re.IGNORECASE))
 
 
 def operating_point_values(text):

@@ -238,9 +238,10 @@ total                      24.75 uA, 29.7 uW
 
 The following was not run, or was run only in part.
 
-- The start-up row holds at the five corners without mismatch. Under
-  mismatch it was run by ``make startup_samples`` outside CI (design notes,
-  section 10).
+- The start-up row runs without mismatch in CI. Under mismatch it was run
+  by ``make startup_samples`` outside CI, 20 fixed-seed samples at ss_cold and
+  at ff_hot, and every sample settled in 253.6 to 391.1 us (design notes,
+  section 10.2).
 - Noise enters transients only as an estimate from ``.noise``; devices are
   silent in a transient. The noisy 200 kHz train on transistors (``make
   noisyrate``) is the only run with noise on the transistors. With noise from

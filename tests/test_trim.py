@@ -1034,7 +1034,16 @@ def test_an_unsolved_sample_starts_from_the_nominal_operating_point(fake_bench, 
     assert "trim_nodeset.inc" in (fake_bench / "trim_03_sample_nodeset.sp").read_text()
     assert "trim_nodeset.inc" not in (fake_bench / "trim_02_sample.sp").read_text()
     assert "trim_nodeset.inc" not in (fake_bench / "trim_01_nominal.sp").read_text()
-    assert "nodeset of 4 nominal node voltages" in err
+    assert "nodeset of 4 node voltages of the nominal operating point" in err
+
+
+def test_a_sample_that_fails_at_a_later_code_starts_from_its_own_point(fake_bench, capsys):
+    unsolved = 'sample and params["trim"] != 16 and "trim_sample_nodeset.inc" not in deck'
+    figures, err = run_command(fake_bench, capsys, behavioural_channel(unsolved=unsolved))
+    assert "thr_trimmed_e" in figures and figures["code"] != 16
+    assert "of the sample's own operating point at ITH" in err and "code 16" in err
+    assert "trim_sample_nodeset.inc" in (fake_bench / "trim_03_sample_nodeset.sp").read_text()
+    assert not (fake_bench / "trim_nodeset.inc").exists()
 
 
 def test_a_solved_sample_keeps_its_plain_deck(fake_bench, capsys):
@@ -1109,6 +1118,30 @@ def test_a_nominal_search_taken_over_keeps_its_points(fake_bench, capsys, monkey
     taken = [ith for name, ith in points if name == "trim_02_nominal_nodeset"]
     assert len(plain) == 1 and plain[0] in (32000, 50000)
     assert taken[0] == plain[0] and 40000 not in taken
+
+
+NOMINAL_FALSE = ('2e-4 if (not sample and abs(params["ith"] - 40e-9) > 1e-12 '
+                 'and "trim_start_nodeset.inc" not in deck) else 0.0')
+
+
+def test_unsolved_names_a_false_operating_point():
+    assert lib.unsolved("trim_01_nominal.sp: ITH 32.000 nA, code 16: operating point is not settled: "
+                        "baseline moved 1.889 mV in 10 us from it")
+    assert not lib.unsolved("OUT is high when pulse 2 arrives")
+
+
+def test_a_false_nominal_point_is_taken_over_by_the_nodeset_deck(fake_bench, capsys):
+    figures, _ = run_command(fake_bench, capsys, behavioural_channel(moved=NOMINAL_FALSE))
+    ith = (0.5 * 2235 * 30e-6 + 0.05) / (150e3 * (1 + 16 / 70))
+    assert figures["ith_na"] == pytest.approx(ith * 1e9, rel=1e-3)
+    assert (fake_bench / "trim_02_nominal_nodeset.sp").is_file()
+
+
+def test_a_false_sample_point_is_taken_over_by_the_other_deck(fake_bench, capsys):
+    moved = '2e-4 if (sample and "trim_nodeset.inc" not in deck) else 0.0'
+    figures, err = run_command(fake_bench, capsys, behavioural_channel(moved=moved))
+    assert "thr_trimmed_e" in figures
+    assert "trim: 0 runs of the sample restarted" not in err and " 0 on another solver path" not in err
 
 
 def test_a_nominal_search_that_neither_deck_solves_fails(fake_bench):
