@@ -94,11 +94,11 @@ sigmas over the same samples).
 =========  =======  ===========  =============  ==============  ==============  =================
 Corner     Samples  Untrimmed    Untrimmed      After trim      DAC step        Peaking time
 =========  =======  ===========  =============  ==============  ==============  =================
-tt         20       80.8 e       2.95 LSB       9.7 e           25.6 to 29.1 e  0.947 to 1.019 us
-ss_cold    20       85.5 e       2.99 LSB       9.8 e           26.2 to 30.6 e  1.047 to 1.143 us
-ss_hot     20       81.3 e       2.94 LSB       11.1 e          26.1 to 29.2 e  1.024 to 1.100 us
-ff_cold    20       82.3 e       3.05 LSB       8.3 e           25.0 to 28.9 e  0.896 to 0.977 us
-ff_hot     20       77.5 e       3.01 LSB       7.6 e           24.4 to 27.1 e  0.907 to 0.975 us
+tt         20       93.4 e       3.48 LSB       9.2 e           25.5 to 28.5 e  0.957 to 1.029 us
+ss_cold    20       98.3 e       3.50 LSB       12.0 e          26.5 to 30.0 e  1.064 to 1.165 us
+ss_hot     20       94.2 e       3.44 LSB       9.8 e           26.2 to 28.8 e  1.032 to 1.104 us
+ff_cold    20       93.1 e       3.58 LSB       8.5 e           24.6 to 27.9 e  0.915 to 0.997 us
+ff_hot     20       91.0 e       3.64 LSB       9.3 e           23.9 to 26.3 e  0.910 to 0.977 us
 =========  =======  ===========  =============  ==============  ==============  =================
 
 The peaking time is taken on a pulse of about 1100 e just below the threshold,
@@ -115,8 +115,8 @@ servo_balance (VSH against VREF at the operating point).
 ==============
 
 The plots and scans of this section were made on the circuit before the
-threshold reference and bias changes of this cut (extracted CSA core), and
-were not rerun; the tables of section 3 are from this circuit.
+threshold reference, bias and servo changes of this cut (extracted CSA core),
+and were not rerun; the tables of section 3 are from this circuit.
 
 4.1 Pulse shapes
 ----------------
@@ -217,7 +217,9 @@ not built (design notes, section 4.11).
 ========
 
 The supply current at tt splits between the blocks as in the table below
-(``make power``, which runs ``power/power.toml``, extracted core, idle). The
+(``make power``, which runs ``power/power.toml``, extracted core, idle), on
+the servo's earlier 0.5 nA tail; the servo now draws about twice that, and
+the breakdown was not rerun. The CI run's power row gives 29.7 uW. The
 references count their own currents, drawn from VDD.
 
 =========================  ===========

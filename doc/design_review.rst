@@ -503,7 +503,7 @@ listed below. The results name their run (design notes, section 9).
        boost is released on a slewed gate, and 23 fF returns the mirror's
        gate charge to VS (design notes, 9.7).
      - startup at five corners
-     - 221 to 457 us (ss_cold) at five corners (CI run); 23 fF leaves a window of about 2 fF, and the samples are in design notes, section 10
+     - 300 to 391 us at five corners (CI run) after the servo and sequencer changes of design notes, section 10.2, which replaced the 23 fF return
    * - V2
      - serious
      - At ff, 1.32 V, 70 C the peaking time was 0.833 us and the ENC
@@ -512,7 +512,7 @@ listed below. The results name their run (design notes, section 9).
      - Resistor filters, cascoded copies of IBIAS, and M2's diode at a copy
        of X (design notes, 9.5).
      - peaking_high_supply, enc_high_supply, gain_high_supply
-     - 0.891 us, 133.3 e and 34.0 uV/e at ff_hot and 1.32 V (CI run)
+     - 0.893 us, 133.3 e and 34.0 uV/e at ff_hot and 1.32 V (CI run)
    * - V3
      - serious
      - A 10 % ITH step moved VREF by 3 mV, and THR - VSH was 2.4 to 3.5 mV
@@ -520,7 +520,7 @@ listed below. The results name their run (design notes, section 9).
      - VREF and RTH's return VRTH come from matched followers; VREF carries
        no current (design notes, 9.1).
      - ithstep at tt and ss_cold (row ith_step), planted fault ith_into_vref
-     - 0.003 mV at tt and 0.001 mV at ss_cold (CI run); the planted fault gives 1.13 mV at ss_cold and fails the row
+     - 0.006 mV at tt and 0.003 mV at ss_cold (CI run); the planted fault gives 1.13 mV at ss_cold and fails the row
    * - R4-1
      - serious
      - At ff, 1.08 V, 70 C with slow passives rate_peak was 11.55 %, because
@@ -528,14 +528,14 @@ listed below. The results name their run (design notes, section 9).
      - VREF follows the shaper's cascode bias and sits mid-window (design
        notes, 9.2).
      - corner ff_hot_wcs of ``make crossings``
-     - rate_peak 2.85 %, gain 29.0 uV/e and 50 counts at ff_hot_wcs; every crossing row met except csa_pm and shaper_pm at fs_low_cold, which reach no operating point (design notes, 10.1)
+     - rate_peak 2.84 %, gain 29.0 uV/e and 50 counts at ff_hot_wcs; every row met at the seven crossings, csa_pm and shaper_pm at fs_low_cold through a second operating-point solve (design notes, 10.1)
    * - R4-2
      - serious
      - The rate bench's threshold missed half the amplitude by -4.0 to
        +2.9 mV.
      - Secant steps on ITH until THR is within 0.25 mV (design notes, 9.8).
      - rate at five corners (row count_threshold)
-     - 0.15 mV worst (ff_hot, CI run)
+     - 0.08 mV worst (ff_hot, CI run)
    * - R4-3
      - serious
      - Four trim samples reached no operating point, so dispersion and
@@ -548,16 +548,18 @@ listed below. The results name their run (design notes, section 9).
      - serious
      - Under mismatch at ss_cold two start-up samples stalled at SB's edge
        and two settled in 546 and 589 us.
-     - The V1 fix; the samples are run by ``make startup_samples``.
+     - Servo tail and capacitor doubled, charge return dropped, SUL and SB
+       later, and short steps across SB's edge in the bench (design notes,
+       10.2).
      - 20 samples at ss_cold and ff_hot, outside CI
-     - not met: at ss_cold 7 of 20 samples settle within 500 us, 8 take 529 to 850 us, 3 stay outside the band after 2 ms and 2 stall at SB's edge; ff_hot not run (design notes, 10.2; signoff/pending, startup_mismatch)
+     - 20 of 20 samples within 500 us at ss_cold (390.6 to 391.1 us) and at ff_hot (253.6 to 390.7 us), no run stalled (design notes, 10.2)
    * - R4-5
      - minor
      - The peaking row was not run under mismatch.
      - The trim bench prints each sample's peaking time on a pulse just
        below the threshold; the sigma is a stretch row that gates nothing.
      - trim at five corners (row peaking_samples)
-     - sigma 0.020 to 0.028 us, samples from 0.896 to 1.143 us over the five corners (CI run and a 20-sample ss_cold run); printed only
+     - sigma 0.018 to 0.025 us, samples from 0.910 to 1.165 us over the five corners (CI run); printed only
    * - W2
      - serious
      - Centring alone left about 1.6 % of margin at each end of the peaking

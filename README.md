@@ -52,42 +52,40 @@ extracted from its drawn layout and the other blocks are schematics. Power is he
 | Row                          | Limit            | Result (CI run, extracted core)                        |
 |------------------------------|------------------|--------------------------------------------------------|
 | 50 pulses at 200 kHz         | 50 counts        | 50 at all five corners                                 |
-| threshold of the counting rows | within 1 mV of half the amplitude | 0.15 mV worst (ff_hot)             |
+| threshold of the counting rows | within 1 mV of half the amplitude | 0.08 mV worst (ff_hot)             |
 | ENC at 1 us peaking          | 140 e- rms       | 115.9 at tt, 133.4 worst (ff_hot), 133.3 at ff_hot and 1.32 V |
-| peaking time                 | 0.85 to 1.15 us  | 0.908 (ff_hot) to 1.094 us (ss_cold), 0.891 us at ff_hot and 1.32 V |
+| peaking time                 | 0.85 to 1.15 us  | 0.907 (ff_hot) to 1.094 us (ss_cold), 0.893 us at ff_hot and 1.32 V |
 | gain at the shaper output    | 20 to 45 uV/e-   | 29.5 to 38.7 uV/e-, 34.0 at ff_hot and 1.32 V          |
 | peak at 200 kHz              | within 10 %      | 4.9 % worst (ss_cold)                                  |
 | CSA phase margin             | 55 deg or more   | 78.3 deg worst (ss_cold)                               |
 | shaper loop phase margin     | 55 deg or more   | 72.0 deg worst (ff_hot)                                |
 | other loops (replica, hold, servo) | 55 deg or more | 85.0 deg worst (ff_cold)                          |
-| start-up, against the operating point | 500 us or less | 221 to 457 us (ss_cold)                       |
-| dispersion after trim        | 20 e- rms        | 7.8 (ff_hot) to 11.4 e- (ss_hot), 20 samples a corner  |
-| untrimmed sigma / DAC step   | 5 LSB or less    | 2.88 to 3.00 LSB                                       |
+| start-up, against the operating point | 500 us or less | 300 to 391 us (ss_cold)                       |
+| dispersion after trim        | 20 e- rms        | 8.7 (ff_cold) to 12.3 e- (ss_cold), 20 samples a corner |
+| untrimmed sigma / DAC step   | 5 LSB or less    | 2.82 to 3.25 LSB                                       |
 | power at tt                  | 60 uW            | 29.7 uW                                                |
 | model peak against the transistors | within 5 % | 0.10 to 1.79 % (ff_hot)                               |
 | trim search bench, reset test, codes | 0 failures, 0 unknown outputs, 32 codes | 0, 0, 32            |
 | trim search through the flow | slack 0 ns or more, 0 violations | setup 37.52 ns, hold 0.097 ns, 0 violations |
 | core phase margin (core alone, `signoff/csa_core.toml`) | 55 deg or more | 76.3 to 86.3 deg     |
-| leakage 60 to 120 pA (own row) | 150 e- or less | 14.8 e- worst (ff_hot)                                |
-| ITH step of 10 %, THR - VSH 50 us later (own row) | 1 mV or less | 0.003 mV at tt, 0.001 mV at ss_cold  |
-| VSH against VREF at the operating point (own row) | 5 mV or less | 1.7 mV worst (ff_cold)       |
+| leakage 60 to 120 pA (own row) | 150 e- or less | 7.2 e- worst (ff_hot)                                 |
+| ITH step of 10 %, THR - VSH 50 us later (own row) | 1 mV or less | 0.006 mV at tt, 0.003 mV at ss_cold  |
+| VSH against VREF at the operating point (own row) | 5 mV or less | 0.86 mV worst (ff_cold)      |
 | steady 200 kHz train, threshold over pulse height (own row, `make trains`) | 15 % or less | not rerun on this circuit; 23.4 to 34.0 % on the circuit before it (design review, N1), not met |
 
-Every one of the 100 fixed-seed mismatch samples gives a value. The untrimmed threshold spread is 79.5
-to 87.7 e rms over the samples of each corner and the DAC step 24.4 to 30.6 e. At ss_cold the nominal
-channel's threshold search and some samples reach their operating points only from a nodeset of an
-operating point that was reached (design notes, section 9.9).
+Every one of the 100 fixed-seed mismatch samples gives a value. The untrimmed threshold spread is 93.4
+to 100.8 e rms over the samples of each corner and the DAC step 23.9 to 30.0 e. Some operating points
+are reached only on a second deck that starts from a nodeset of a reached point (design notes, sections
+9.9 and 10.3).
 
 The peaking time under mismatch is printed by the trim bench on a pulse of about 1100 e just below the
-threshold (stretch row peaking_samples, which gates nothing). Its sigma over the 20 samples is 0.020 to
-0.028 us, and the samples span 0.896 to 1.143 us over the five corners. The stretch goals are not met:
-the ENC is 115.9 e at tt against 90 e, and the dispersion after trim meets 8 e at ff_hot only.
+threshold (stretch row peaking_samples, which gates nothing). Its sigma over the 20 samples is 0.018 to
+0.025 us, and the samples span 0.910 to 1.165 us over the five corners. The stretch goals are not met:
+the ENC is 115.9 e at tt against 90 e, and the dispersion after trim is 8.7 to 12.3 e against 8 e.
 
-Two results outside CI are not met and stand in `signoff/pending`. Under mismatch the start-up row is
-missed at ss_cold (`make startup_samples`: 7 of 20 samples within 500 us, 8 between 529 and 850 us,
-3 still outside the band after 2 ms and 2 stalled at SB's edge; the ff_hot samples were not run), and
-at the crossing fs, 1.08 V, -20 C the two AC decks reach no operating point (`make crossings`, every
-other crossing row met; design notes, section 10).
+Outside CI, `make startup_samples` gives 20 of 20 mismatch samples within 500 us at ss_cold (390.6 to
+391.1 us) and at ff_hot (253.6 to 390.7 us), and `make crossings` meets every row at seven crossings of
+the ranges (design notes, section 10).
 
 The datasheet (`doc/datasheet.rst`) gives every row per corner, the main curves, the leakage range, the
 recovery after an overrange charge and the power of each block.
@@ -154,13 +152,11 @@ notes, section 4.11), and none is built. The fault stands in `signoff/pending`.
 ## CI cost
 
 A clean clone's `time bash .ci/run` with an empty HOME on the 8-core development machine took
-23.7 minutes of wall time and 153.8 core-minutes (152.3 user, 1.5 sys) in the CI run of this cut, with
-the model, logic and flow benches and six planted faults. That is 3.8 core-minutes over the project's
-budget of 150 core-minutes, which is not met in this cut. On a 2-core machine it is about 77 minutes,
-within the 120-minute limit of CI. The trim bench takes 120 of the core-minutes: about 63 core-seconds a
-sample at ss_hot, ff_cold and ff_hot, 70 at tt and 100 at ss_cold, where the nominal threshold search
-restarts from a nodeset. The run before the restart was built took 120.0 core-minutes, with every
-ss_cold sample failing early.
+23.7 minutes of wall time and 149.1 core-minutes (147.6 user, 1.5 sys) in the CI run of commit 537776a,
+with the model, logic and flow benches and six planted faults. That is within the project's budget of
+150 core-minutes, with little margin. On a 2-core machine it is about 75 minutes, within the 120-minute
+limit of CI. The trim bench takes most of it: 46 to 92 core-seconds a sample on average over the five
+corners, most at ss_cold.
 
 ## Use
 
