@@ -588,7 +588,7 @@ def global_ith(session, photon, points):
 def nominal_ith(bench, sessions):
     # Where an operating point at a new ITH is not reached, the search goes on from the
     # points it has, on a deck that starts from the nominal channel's own operating point
-    # at ITH_START. The plain deck skips the longer stepping, which costs more than the
+    # at ITH_START. The plain deck skips the other solver paths, which cost more than the
     # second deck. The deck that reached ITH stays open for the sample's nodeset.
     start = bench.folder / "trim_start_nodeset.inc"
     with contextlib.ExitStack() as plain:

@@ -36,7 +36,7 @@ XBUC  BU    IBSH  VDD   VDD  sg13_lv_pmos w=1u    l=20u  ng=1  $ 10 nA, one shap
 * XCSB couples SB's edge onto VS and takes another 0.3 mV off at ss_cold, where
 * the release leaves the most; it moves the ff corners by under 0.1 mV.
 XCBG  BG    VDD   cap_cmim w=30u  l=30u                         $ 1.35 pF beside XMTB's gate
-XCSB  SBN   VS    cap_cmim w=1.1u  l=1.1u                        $ 2 fF
+XCSB  SBN   VS    cap_cmim w=1.1u  l=1.1u                        $ 2 fF, about 0.3 mV off the release at ss_cold
 XBIN  SBN   SB    VSS   VSS  sg13_lv_nmos w=0.3u  l=0.5u ng=1
 XBIP  SBN   SB    VDD   VDD  sg13_lv_pmos w=0.6u  l=0.5u ng=1
 XSVP  VS    SUL   VREF  VSS  sg13_lv_nmos w=0.15u l=2u   ng=1  $ VS precharge, off it leaks under 1 pA
