@@ -162,8 +162,10 @@ spreads less; this was not checked separately.
 
 The count rate of the model under Poisson arrivals from 10 kHz to 3 MHz, with
 a fixed seed, is shown below with its fit to the paralyzable law
-m = n exp(-n tau) (``make countrate``). The fit gives a dead time of 2.46 us
-with a residual of 1.3 % of the photon rate.
+m = n exp(-n tau) (``make countrate``). The model includes the baseline
+servo's pull, so at high rates the baseline falls and fewer pulses reach the
+threshold. The fit gives a dead time of 2.14 us with a residual of 1.9 % of
+the photon rate.
 
 .. image:: countrate.png
 
@@ -205,13 +207,13 @@ After a charge of fifty photons (111750 e) at tt the shaper output rises
 after the charge, on the circuit before this cut; not rerun).
 
 Under a steady 200 kHz train the servo sees the unipolar pulses and pulls the
-valley before each pulse 19 to 22 mV below the quiet baseline, so the
-threshold moves by 23 to 34 % of the amplitude towards the pulse height at the
-five corners (design review, N1; ``make trains``, schematic cells with the
-extracted CSA core, on the circuit before this cut and not rerun; design
-notes, section 6). The 50-pulse rows do not see it. This is an open
-fault; a hold of the servo during pulses brought it to 1.7 to 11.4 % but was
-not built (design notes, section 4.11).
+valley before each pulse 18.9 to 21.4 mV below the quiet baseline, so the
+threshold moves by 23.6 to 32.4 % of the amplitude towards the pulse height at
+the five corners (``make trains``, schematic cells with the extracted CSA
+core; design notes, section 6). The model puts the valley 25.4 mV below at tt,
+against 19.9 mV for the transistors. The 50-pulse rows do not see it. This is
+an open fault. Holds of the servo during pulses were tried and none is built
+(design notes, sections 4.11 and 11).
 
 6. Power
 ========

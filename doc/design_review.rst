@@ -576,3 +576,139 @@ listed below. The results name their run (design notes, section 9).
        costs at most 4 deg at ff_cold and 7.6 deg at ff_hot with 1.32 V.
      - csa_loop and noise at five corners and at 1.32 V
      - csa_pm 78.3 deg worst, ENC 133.4 e worst (CI run)
+
+
+8. Review of the gated servo
+============================
+
+The gated servo of the design notes, section 11.2, was given to one fresh
+reviewer with the specification, the plan and the netlists before it was
+built. The reviewer ran its own decks (the channel's operating point at the
+five corners and at ff_hot with 1.32 V, the impedance of IBSH at tt, a
+servo-only deck at the same six corners, and one isolated pulse through the
+channel at tt, all with the schematic CSA core), about 5 core-minutes in all,
+and estimated the other cases by hand from the netlists. The servo was not
+built (design notes, section 11.2), so every finding below is carried to the
+next attempt, and no result stands for the built circuit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 28 14 14
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+     - Result
+   * - Z1
+     - serious
+     - The time-out's 2 nA source puts about 400 um2 of gate on IBSH and
+       dumps 15 to 18 fC onto it at every close. On a pulse at tt IBSH fell
+       by 1.16 mV, VREF rose by 2.4 mV and VRTH by 2.55 mV, and the peak rose
+       by 4.2 %, against 22 uV on IBSH with the built servo. IBSH settles
+       with about 3.8 us.
+     - Not built. The next attempt feeds the gate from a bias of its own and
+       keeps its current sources saturated.
+     - the pulse bench printing IBSH, VREF and THR - VRTH, five corners
+     - reviewer's deck at tt only
+   * - Z2
+     - serious
+     - The time-out is 4.7 (ff_hot) to 13.1 us (ff_cold), not 25 us, because
+       HP is kicked only to about 0.28 V and the collapsed stack first charges
+       it faster than 2 nA. At ff_hot it can time out in a pulse's tail.
+     - Not built. The next attempt sets the time-out from a checked current
+       with margin over the longest hold at every corner.
+     - hold and time-out of the 8 keV pulse, five corners
+     - servo-only deck, six corners
+   * - Z3
+     - serious
+     - The trip is 5.1 to 9.7 mV above VREF over the corners, with an
+       estimated 2.1 mV of offset, only 1.3 to 2.4 sigma of noise above the
+       baseline. Noise would close the hold at 10 to 250 kHz in quiet
+       (estimate), each closing a kick on IBSH.
+     - Not built. The next attempt keeps the trip 3 sigma of noise above the
+       baseline after 3 sigma of offset, at every corner.
+     - a trip sweep over 20 mismatch samples, then 2 ms of noisy quiet on the
+       worst sample
+     - servo-only deck, six corners; offset estimated
+   * - Z4
+     - serious
+     - The 28-pulse valley is not a settled figure. The held servo restores
+       only in about 1.5 us of each period, so it settles with about 7 ms, to
+       an estimated 3 to 5 % of the amplitude below the quiet baseline.
+     - Not built. The train bench of the next attempt starts from a periodic
+       steady state of VS found by a search.
+     - rate and trains benches from the searched state
+     - estimate
+   * - Z5
+     - serious
+     - The failed fine staircase at tt fits Z1. VRTH had risen 0.2 to 0.5 mV
+       when VSH crossed half the amplitude, several times the 0.13 mV step,
+       and the rest of the previous pulse's kick varies the threshold.
+     - Not built; fixed by Z1's fix, then the staircase is run again.
+     - the failed sample logging THR - VRTH, with and without the hold
+     - reviewer's pulse at tt
+   * - Z6
+     - serious
+     - At 100 core-seconds a trim sample the trim bench alone would take
+       about 167 core-minutes, above the 150 of the whole CI run.
+     - Not built. The trim bench must become cheaper before the servo gains
+       switching on every pulse.
+     - a timed CI run
+     - trim at tt, 2 samples (design notes, section 11.2)
+   * - Z7
+     - minor
+     - XMA's 26 fF, about 5 % of VSH's load, leaves VSH at each close and
+       takes about 0.35 mV off VSH at the release. A pulse below the trip
+       never closes the hold, so the gain at 224 e and at 2235 e differ.
+     - Not built. The next attempt keeps the load on VSH fixed.
+     - pulse gains at 224, 2235 and 6705 e
+     - estimate from the operating point
+   * - Z8
+     - minor
+     - After a timed-out hold the release drives HP 0.22 V above VDD, which
+       forward-biases two junctions and fits the stop at ``reltol=1e-3``.
+     - Not built.
+     - rate and trim decks at two tolerances
+     - servo-only deck
+   * - Z9
+     - minor
+     - The operating point converged at the six corners with the hold off
+       (0.0006 to 0.87 mV), and HP has no DC state that holds. Without the
+       node shunt the transient fallback stopped with the hold on, as the
+       built servo's fallback also fails.
+     - Not built. A bench should fail where its operating point shows the
+       hold on.
+     - the operating point of the 20 mismatch samples
+     - reviewer's operating points, six corners
+   * - Z10
+     - minor
+     - In a 500 us burst at 2 MHz the hold times out within 5 to 13 us, and
+       the servo then pulls the baseline about 10 mV down, as the built one
+       does, with about 5 ms to return within 1 mV (estimate).
+     - Not built. Recorded as a figure outside CI.
+     - burst deck with noise
+     - estimate
+   * - Z11
+     - minor
+     - A 10x charge saturates the CSA; at ff_hot the 4.7 us time-out can
+       hand the saturated tail to the servo.
+     - Not built.
+     - overrange bench printing VS, five corners
+     - estimate
+   * - Z12
+     - minor
+     - After the leakage step the threshold sits about 10 mV above the raised
+       baseline for milliseconds, and after the step back at about 87 % of
+       the amplitude, as with the built servo.
+     - Not built.
+     - leakage step with noise, counting false counts
+     - estimate
+   * - Z13
+     - minor
+     - A release from 20 mV below VREF never reaches the trip, so it tests
+       neither the hold nor the time-out.
+     - Not built. The next attempt adds a release from 20 mV above VREF.
+     - release decks from both sides, five corners
+     - none

@@ -27,6 +27,13 @@ TAIL     = 20e-6             # run continues after the last arrival
 MAX_STEP = 1e-6
 VDD      = 1.2
 
+TRAIN_RATE   = 200e3         # steady train for the servo's valley
+TRAIN_TIME   = 30e-3         # the servo settles with a few milliseconds
+TRAIN_STEP   = 0.1e-6
+TRAIN_JUDGED = 20            # last periods averaged
+TRAIN_EARLIER = 1e-3         # the same periods this much earlier, for the settling check
+TRAIN_SETTLED = 0.2e-3       # valley movement allowed over that time, V
+
 
 # ==============================================================================
 #  Runs
@@ -51,6 +58,36 @@ def count(folder, index, rate, parameters, threshold):
     edges = lib.rising_edges(data["time"], data["v(out)"], VDD / 2)
     span = arrivals[-1] - FIRST
     return PHOTONS / span, len(edges) / span
+
+
+def steady_valley(folder, parameters, threshold):
+    # valley before each pulse of a steady train once the servo has settled, against the
+    # quiet baseline, which the model holds at voffset
+    period = 1 / TRAIN_RATE
+    arrivals = FIRST + period * np.arange(int(TRAIN_TIME / period))
+    points = lib.charge_pwl(arrivals, lib.PHOTON_E * lib.ELECTRON)
+    stop = arrivals[-1] + period
+    name = "train"
+    lines = ["* countrate: steady train",
+             f"VDD vdd 0 {VDD}",
+             f"VTH thr 0 {threshold:.6f}",
+             "IQ 0 in pwl(", *[f"+ {when:.9e} {value:.6e}" for when, value in points], "+ )",
+             "N0 in thr vsh out vdd 0 channel_model",
+             modelrun.model_card(parameters), ".control", "set num_threads=1",
+             f"tran 10n {stop:.6e} {stop - 2 * TRAIN_EARLIER:.6e} {TRAIN_STEP:.1e}",
+             "set wr_singlescale", "set wr_vecnames", f"wrdata {name}.txt v(vsh)",
+             ".endc", ".end"]
+    modelrun.run_deck(folder, name, lines)
+    data = lib.read_waveform(folder / f"{name}.txt", ["v(vsh)"])
+    shift = round(TRAIN_EARLIER / period)
+    starts = arrivals[-2 * shift:]
+    lows = lib.valleys(data["time"], data["v(vsh)"], starts[1:]) - parameters["voffset"]
+    late = lows[-TRAIN_JUDGED - 1:-1].mean()
+    early = lows[-TRAIN_JUDGED - 1 - shift:-1 - shift].mean()
+    if abs(late - early) > TRAIN_SETTLED:
+        raise MeasureError(f"the train's valley still moved by {(late - early) * 1e3:.3f} mV over the last "
+                           f"{TRAIN_EARLIER * 1e3:.0f} ms")
+    return late
 
 
 # ==============================================================================
@@ -105,8 +142,10 @@ def main():
 
     true_rates, counted_rates = np.array(true_rates), np.array(counted_rates)
     tau, residual = lib.paralyzable_fit(true_rates, counted_rates)
+    valley = steady_valley(options.out, parameters, threshold)
     print(lib.format_figures({"tau_us": tau * 1e6, "residual_pct": residual * 100,
-                              "threshold_mv": (threshold - parameters["voffset"]) * 1e3}))
+                              "threshold_mv": (threshold - parameters["voffset"]) * 1e3,
+                              "train_valley_mv": valley * 1e3, "train_valley_pct": valley / amplitude * 100}))
     plot(options.plot, true_rates, counted_rates, tau)
     print(f"countrate.py: wrote {options.plot}")
 

@@ -280,6 +280,31 @@ def fired(edges, starts, width):
     return hits > 0
 
 
+def valleys(time, signal, starts):
+    # lowest value of the signal between each start and the next, the last one up to the end
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    starts = np.asarray(starts, dtype=float)
+    if len(time) != len(signal) or len(time) < 2:
+        raise MeasureError("the waveform needs two or more points")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(signal))):
+        raise MeasureError("the waveform holds a value that is not finite")
+    if np.any(np.diff(time) <= 0):
+        raise MeasureError("time does not increase")
+    if len(starts) < 2 or np.any(np.diff(starts) <= 0):
+        raise MeasureError("valleys need two or more increasing starts")
+    if starts[0] < time[0] or starts[-1] >= time[-1]:
+        raise MeasureError("a start lies outside the waveform")
+    bounds = np.append(starts, time[-1])
+    lows = []
+    for start, stop in zip(bounds[:-1], bounds[1:]):
+        window = (time >= start) & (time <= stop)
+        if not np.any(window):
+            raise MeasureError(f"no point between {start:.6g} and {stop:.6g} s")
+        lows.append(signal[window].min())
+    return np.array(lows)
+
+
 # ==============================================================================
 #  Fits
 # ==============================================================================

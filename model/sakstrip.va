@@ -8,7 +8,7 @@
 module sakstrip(in, thr, vsh, out, vdd, vss);
     inout in, thr, vsh, out, vdd, vss;
     electrical in, thr, vsh, out, vdd, vss;
-    electrical strip, csa, shaped, decision;
+    electrical strip, csa, shaped, decision, base;
 
     // front end
     parameter real rin        = 1.0        from (0:inf);   // input resistance, Ohm
@@ -26,12 +26,17 @@ module sakstrip(in, thr, vsh, out, vdd, vss);
     parameter real vlimit     = 5e-3       from (0:inf);   // softness of that limit, V
     parameter real voffset    = 0.323;                     // baseline of VSH, V
 
+    // baseline servo, its design values: 1 nA into 16 pF, a 1:3 pair in weak inversion
+    parameter real vslew      = 62.5       from [0:inf);   // tail over the integrating capacitor, V/s
+    parameter real vservo     = 35e-3      from (0:inf);   // slope factor times thermal voltage, V
+    parameter real sratio     = 3.0        from (0:inf);   // pair and mirror ratio
+
     // discriminator
     parameter real hysteresis = 3.9e-3     from [0:inf);   // V
     parameter real vlinear    = 0.2e-3     from (0:inf);   // V
     parameter real tdisc      = 5e-9       from (0:inf);   // s
 
-    real iin, excess, reset, feedback, overdrive;
+    real iin, excess, reset, feedback, overdrive, error, up;
 
     analog begin
         // input charge
@@ -60,7 +65,16 @@ module sakstrip(in, thr, vsh, out, vdd, vss);
             excess = vlimit * ln(1.0 + exp(excess / vlimit));
         feedback = vfeedback * tanh(V(shaped) / vfeedback) + 100.0 * excess;
         I(shaped) <+ tau2 * ddt(V(shaped)) + feedback - gain * V(csa);
-        V(vsh, vss) <+ voffset + V(shaped);
+
+        // baseline servo
+        // The servo integrates the pair's current on VSH - VREF, whose up part is
+        // the VSH device's share of the tail and whose down part a third of the
+        // rest, so a pulse pulls the baseline down at most a third as fast as a low
+        // baseline pulls it up. VREF is the quiet baseline.
+        error = V(shaped) + V(base);
+        up = 1.0 / (1.0 + sratio * limexp(error / vservo));
+        I(base) <+ ddt(V(base)) - vslew * (up - (1.0 - up) / sratio);
+        V(vsh, vss) <+ voffset + V(shaped) + V(base);
 
         // discriminator with hysteresis
         // The decision feeds back half the hysteresis through a small pole, so the

@@ -114,3 +114,49 @@ def test_paralyzable_fit_on_bad_input_fails():
         lib.paralyzable_fit(RATES, counted[:-1])
     with pytest.raises(MeasureError):
         lib.paralyzable_fit(RATES, np.append(counted[:-1], 0.0))
+
+
+# ==============================================================================
+#  Valleys of a train
+# ==============================================================================
+
+def sawtooth(period=5e-6, periods=4, lows=(0.0, -1.0, -3.0, -2.0)):
+    # each period falls linearly from 10 to its own low
+    time, signal = [], []
+    for index in range(periods):
+        local = np.linspace(0.0, period, 51)[:-1]
+        time += list(index * period + local)
+        signal += list(10.0 + (lows[index] - 10.0) * local / local[-1])
+    time.append(periods * period)
+    signal.append(10.0)
+    return np.array(time), np.array(signal)
+
+
+def test_valleys_give_each_period_its_low():
+    time, signal = sawtooth()
+    lows = lib.valleys(time, signal, 5e-6 * np.arange(4))
+    assert lows == pytest.approx([0.0, -1.0, -3.0, -2.0])
+
+
+def test_valleys_keep_the_order_of_unequal_lows():
+    time, signal = sawtooth(lows=(-2.0, -3.0, -1.0, 0.0))
+    lows = lib.valleys(time, signal, 5e-6 * np.arange(4))
+    assert lows == pytest.approx([-2.0, -3.0, -1.0, 0.0])
+
+
+@pytest.mark.parametrize("change", ["short", "nan", "backwards", "starts_outside", "one_start"])
+def test_valleys_of_a_missing_or_garbled_waveform_fail(change):
+    time, signal = sawtooth()
+    starts = 5e-6 * np.arange(4)
+    if change == "short":
+        time, signal = time[:1], signal[:1]
+    elif change == "nan":
+        signal[7] = np.nan
+    elif change == "backwards":
+        time[5], time[6] = time[6], time[5]
+    elif change == "starts_outside":
+        starts = starts + 1e-3
+    else:
+        starts = starts[:1]
+    with pytest.raises(MeasureError):
+        lib.valleys(time, signal, starts)

@@ -143,11 +143,14 @@ noisyrate` the 50 pulses at 200 kHz at tt and ss_hot with the channel's noise, s
 at the input (about 18 minutes on two cores). `make power` splits the idle supply current between the
 blocks at tt.
 
-A steady train pulls the valley before each pulse 19 to 22 mV below the quiet baseline, so the
-threshold moves by 23 to 34 % of the amplitude at the five corners (design review, N1; `make trains` on
-the circuit before the threshold reference and bias changes of this cut, schematic cells with the
-extracted core; not rerun on this circuit). Three holds of the servo during pulses were tried (design
-notes, section 4.11), and none is built. The fault stands in `signoff/pending`.
+A steady train pulls the valley before each pulse 18.9 to 21.4 mV below the quiet baseline, so the
+threshold moves by 23.6 to 32.4 % of the amplitude at the five corners (design review, N1; `make
+trains`, schematic cells with the extracted core, SIGNOFF FAIL on its train_threshold row). Three holds
+of the servo during pulses were tried before (design notes, section 4.11), and a gated servo after a
+comparison of servo laws (`python3 sizing/baseline_study.py`, design notes, section 11). The gated servo
+cut the pull of each pulse from 46.7 to 7.7 uV at tt, but its review found it kicking the shared bias
+(design review, section 8), and its trim samples took 60 % longer, beyond the CI budget. None is
+built. The fault stands in `signoff/pending`.
 
 ## CI cost
 
