@@ -61,6 +61,11 @@ def starved(v, share=0.5, width=20.0):
     return averaging(v) * (1.0 + k) / (1.0 + k * np.exp(np.clip(v / width, -60.0, 60.0)))
 
 
+def soft_gate(v, level, width):
+    # averaging pair whose tail a comparator of finite gain steers away around level
+    return averaging(v) * (1.0 + np.exp(-level / width)) / (1.0 + np.exp(np.clip((v - level) / width, -60.0, 60.0)))
+
+
 def gated(v, level, leak=0.0):
     # averaging pair held while VSH stands above level, a fraction leak left running
     return averaging(v) * np.where(v < level, 1.0, leak)
@@ -69,6 +74,8 @@ def gated(v, level, leak=0.0):
 LAWS = [("averaging servo (built)", averaging)]
 LAWS += [(f"sharp holder, ratio {r}", lambda v, r=r: sharp_holder(v, r)) for r in (3, 5, 10, 20)]
 LAWS += [(f"starved tail, share {s}", lambda v, s=s: starved(v, s)) for s in (0.9, 0.5)]
+LAWS += [(f"soft gate at {g:.0f} mV, {w:.0f} mV wide", lambda v, g=g, w=w: soft_gate(v, g, w))
+         for g, w in ((12.0, 5.0), (15.0, 7.0))]
 LAWS += [(f"gate at {g:.0f} mV, leak {k}", lambda v, g=g, k=k: gated(v, g, k))
          for g in (10.0, 15.0, 20.0) for k in (0.0, 0.05)]
 

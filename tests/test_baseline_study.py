@@ -90,3 +90,13 @@ def test_worst_keeps_sign_in_both_orders():
 def test_worst_of_nothing_fails():
     with pytest.raises(study.StudyError):
         study.worst([])
+
+
+def test_soft_gate_is_the_averaging_law_at_vref_and_closed_far_above():
+    assert study.soft_gate(np.array([0.0]), 12.0, 5.0)[0] == pytest.approx(0.0, abs=1e-12)
+    near = study.soft_gate(np.array([-2.0]), 12.0, 5.0)[0]
+    scale = (1.0 + np.exp(-12.0 / 5.0)) / (1.0 + np.exp(-14.0 / 5.0))
+    assert near == pytest.approx(study.averaging(np.array([-2.0]))[0] * scale, rel=1e-9)
+    far = study.soft_gate(np.array([60.0]), 12.0, 5.0)[0]
+    assert far < 0.0
+    assert abs(far) < 1e-3 * abs(study.averaging(np.array([60.0]))[0])
