@@ -180,7 +180,7 @@ core's GDS into `build/layout/` again. `make plots` draws the datasheet plots `d
 one 8.047 keV photon at the five corners, from the pulse bench) and `doc/enc_cdet.png` (ENC at tt
 against the detector capacitance, from the noise bench with CDET swept from 0.6 to 3.6 pF), both from
 `signoff sim` runs with the extracted CSA core and the other blocks as schematics. `.ci/run` installs
-make, runs `make sim` on its clean clone, then `make test`, and prints `signoff/pending`.
+make, runs `make test` on its clean clone, and prints `signoff/pending`.
 
 ## Sign-off
 
