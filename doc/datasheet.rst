@@ -148,14 +148,15 @@ The scans give the following figures.
 =====================  ==================  ===================  ==============
 Scan                   50 % point          Width (erfc sigma)   Against ENC
 =====================  ==================  ===================  ==============
-8.047 keV photons      73.6 mV (2015 e)    3.47 mV (95 e)       0.82
-no charge              1.9 mV (52 e)       4.29 mV (117 e)      1.02
+8.047 keV photons      68.4 mV (1848 e)    4.43 mV (120 e)      1.03
+no charge              2.1 mV (56 e)       4.40 mV (119 e)      1.03
 =====================  ==================  ===================  ==============
 
-The noise scan's width matches the ENC. The photon scan is narrower. A likely
-cause is that the discriminator answers to the largest value of signal and
-noise near the peak rather than to the value at the peaking time, which
-spreads less; this was not checked separately.
+The noise scan's width matches the ENC. The photon scan sends one photon
+every 8 us, and the model's baseline servo pulls the baseline down over its
+300 photons, so its 50 % point stands 68.4 mV above the quiet baseline rather
+than at the pulse height, and the drift widens it. Before the model had the
+servo, the same scan gave 73.6 mV (2015 e) and 3.47 mV (95 e).
 
 4.4 Count rate
 --------------
