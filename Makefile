@@ -6,7 +6,7 @@ PYTHON  ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 GDS     := build/layout/csa_core.gds
 
-.PHONY: all sim setup layout test pytest signoff crossings trains leakage noisyrate power startup_samples plots scurves countrate tables clean
+.PHONY: all sim setup layout test pytest signoff crossings trains leakage noisyrate baseline_noise power startup_samples plots scurves countrate tables clean
 
 all: test
 
@@ -86,6 +86,11 @@ countrate: setup $(GDS)
 # 50 pulses at 200 kHz with the channel's noise, tt and ss_hot, outside CI
 noisyrate: setup $(GDS)
 	signoff run noisy/noisy.toml -j 2 --out build/noisy
+
+# baseline in quiet, under a steady train and after a Poisson burst, with the
+# channel's noise, at tt, ss_hot and ff_hot, outside CI
+baseline_noise: setup $(GDS)
+	signoff run noisy/baseline.toml -j 3 --out build/baseline_noise
 
 # datasheet plots from the channel's pulse and noise benches
 # ENC above about 1.7 pF misses the 140 e row, so signoff sim fails on the

@@ -140,14 +140,23 @@ crossings`, and the start-up bench with 20 mismatch samples at ss_cold and ff_ho
 startup_samples`. Their results are in the design notes, sections 5 and 10. `make trains` runs a steady
 200 kHz train of 1.2 ms at the five corners, because it takes about 12 core-minutes a corner, and `make
 noisyrate` the 50 pulses at 200 kHz at tt and ss_hot with the channel's noise, sized from .noise, added
-at the input (about 18 minutes on two cores). `make power` splits the idle supply current between the
-blocks at tt.
+at the input (about 18 minutes on two cores). `make baseline_noise` holds the channel in 2 ms of quiet,
+then a steady 200 kHz train of 1 ms and a 2 MHz Poisson burst of 500 us, at tt, ss_hot and ff_hot with
+noise seed 1 and without noise (about 45 minutes on three cores). `make power` splits the idle supply
+current between the blocks at tt.
 
 A steady train pulls the valley before each pulse 19 to 22 mV below the quiet baseline, so the
 threshold moves by 23 to 34 % of the amplitude at the five corners (design review, N1; `make trains` on
 the circuit before the threshold reference and bias changes of this cut, schematic cells with the
 extracted core; not rerun on this circuit). Three holds of the servo during pulses were tried (design
 notes, section 4.11), and none is built. The fault stands in `signoff/pending`.
+
+`make baseline_noise` on this circuit, with the servo's own capacitor, meets its six rows at tt, ss_hot
+and ff_hot with and without noise. The quiet baseline sits within 0.61 mV of VREF, and no false count
+arises in the 2 ms of quiet or after the burst. Because the servo's time constant of 1.5 to 2 ms is
+longer than the 1 ms train, the valley is still falling at its end (2.3 to 5.8 mV below the quiet
+baseline, a threshold shift of 5.6 to 8.9 %). After the burst the baseline is still 9.7 to 10.8 mV low
+1 ms later, so it had not returned within 1 mV by the end of the run (design notes, section 7.3).
 
 ## CI cost
 
@@ -171,6 +180,7 @@ corners, most at ss_cold.
 | `make crossings` | each block's bench at the crossings of the ranges                            |
 | `make startup_samples` | the start-up bench with 20 mismatch samples at ss_cold and ff_hot    |
 | `make power` | the idle supply current of each block at tt (`power/power.toml`)              |
+| `make baseline_noise` | quiet, a steady train and a Poisson burst with the channel's noise at tt, ss_hot and ff_hot (`noisy/baseline.toml`) |
 
 `make tables` writes the gm/ID tables of `sizing/` into `build/gmid/`, and `make layout` draws the CSA
 core's GDS into `build/layout/` again. `make plots` draws the datasheet plots `doc/pulses.png` (VSH for
