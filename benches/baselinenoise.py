@@ -31,6 +31,7 @@ TRAIN_FIRST  = 2050e-6
 TRAIN_PULSES = 200           # 1 ms at 200 kHz
 SPACING      = 5e-6
 LAST_PULSES  = 20            # the train's last 100 us
+EARLIER      = 100           # pulses between the settling check's two windows, 500 us
 BURST        = (3050e-6, 3550e-6)
 BURST_RATE   = 2e6
 BURST_SEED   = 11
@@ -114,6 +115,7 @@ def measure(wave, amplitude):
     counts, _ = noisy.count_per_pulse(edges, times, SPACING)
     last = times[-LAST_PULSES:]
     valley, top = base.train_levels(time_axis, vsh, last, SPACING)
+    earlier, _ = base.train_levels(time_axis, vsh, times[-LAST_PULSES - EARLIER:-EARLIER], SPACING)
     threshold = lib.mean_over(time_axis, thr, last[0], train_end)
     quiet_base = lib.mean_over(time_axis, vref, last[0], train_end) + quiet
     shift = base.threshold_shift(threshold, valley, top, quiet_base, amplitude)
@@ -126,6 +128,7 @@ def measure(wave, amplitude):
         "thr_fraction_quiet": shift["fraction_quiet"],
         "valley_shift_mv": (valley - quiet_base) * 1e3,
         "train_height_mv": (top - valley) * 1e3,
+        "train_drift_mv": (valley - earlier) * 1e3,
     })
 
     # burst, then quiet
@@ -157,6 +160,9 @@ def run(bench, label, ith, noise, amplitude):
     except MeasureError as error:
         raise MeasureError(f"{label}: {error}") from None
     values["run_minutes"] = (clock.monotonic() - started) / 60
+    # The noise moves a valley of 20 periods by about 1 mV, so only the noise-free
+    # run shows whether the train has settled.
+    values["train_drift_abs_mv"] = None if noise is not None else abs(values["train_drift_mv"])
     return values
 
 
@@ -166,7 +172,8 @@ def run(bench, label, ith, noise, amplitude):
 
 FIGURES = ("pulse_mv", "quiet_mean_mv", "quiet_offset_mv", "quiet_window_rms_mv", "quiet_false_counts",
            "train_counted", "train_misses", "train_double_counts", "shift_pct", "thr_fraction",
-           "thr_fraction_quiet", "valley_shift_mv", "train_height_mv", "burst_photons", "burst_counts",
+           "thr_fraction_quiet", "valley_shift_mv", "train_height_mv", "train_drift_mv", "train_drift_abs_mv",
+           "burst_photons", "burst_counts",
            "burst_false_counts", "recovered", "recovery_us", "recovery_left_mv", "after_burst_us", "run_minutes")
 
 

@@ -303,7 +303,8 @@ AMPLITUDE = 0.075
 PULL      = 0.02
 
 
-def synthetic_run(stop=bench.STOP, missed=(), doubled=(), false_edges=(), tail=10e-3, tau=200e-6, offset=1e-3):
+def synthetic_run(stop=bench.STOP, missed=(), doubled=(), false_edges=(), tail=10e-3, tau=200e-6, offset=1e-3,
+                  slope=0.0):
     # Compact pulses, so that the valley is the baseline itself. The baseline sits at
     # VREF + offset in quiet, PULL lower over the train, and tail lower after the
     # burst, from which it decays.
@@ -312,7 +313,8 @@ def synthetic_run(stop=bench.STOP, missed=(), doubled=(), false_edges=(), tail=1
     level = np.full_like(time, VREF + offset)
     train = bench.train_times()
     train_end = train[-1] + bench.SPACING
-    level[(time >= train[0]) & (time < train_end)] -= PULL
+    inside_train = (time >= train[0]) & (time < train_end)
+    level[inside_train] -= PULL + slope * (time[inside_train] - train[0])
     after = time >= bench.BURST[1]
     level[after] -= tail * np.exp(-(time[after] - bench.BURST[1]) / tau)
     vsh = level + bump(time, bench.ISOLATED, AMPLITUDE)
@@ -343,10 +345,18 @@ def test_measure_on_a_clean_run():
     assert values["valley_shift_mv"] == pytest.approx(-20, abs=1e-3)
     assert values["train_height_mv"] == pytest.approx(75, abs=0.01)
     assert values["shift_pct"] == pytest.approx(20 / 75 * 100, abs=0.02)
+    assert values["train_drift_mv"] == pytest.approx(0.0, abs=1e-3)
     assert values["burst_photons"] == len(bench.burst_times())
     assert values["burst_false_counts"] == 0
     assert values["recovered"] == 1
     assert values["recovery_us"] == pytest.approx(460, abs=1e-3)
+
+
+@pytest.mark.parametrize("slope", [4.0, -2.0])
+def test_measure_gives_the_drift_of_the_valley_over_500_us(slope):
+    # a baseline that keeps moving by slope V/s through the train
+    values = bench.measure(synthetic_run(slope=slope), AMPLITUDE)
+    assert values["train_drift_mv"] == pytest.approx(-slope * 500e-6 * 1e3, rel=0.01)
 
 
 def test_measure_keeps_the_sign_of_the_quiet_offset():
