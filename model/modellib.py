@@ -250,16 +250,21 @@ def charge_pwl(times, charge, width=10e-9, edge=1e-9):
 #  Discriminator output
 # ==============================================================================
 
-def rising_edges(time, out, level):
-    # crossings of level from below, interpolated; an output that starts high has not risen
+def checked_waveform(time, signal, what="waveform"):
     time = np.asarray(time, dtype=float)
-    out = np.asarray(out, dtype=float)
-    if len(time) != len(out) or len(time) < 2:
-        raise MeasureError("the output waveform needs two or more points")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(out))):
-        raise MeasureError("the output waveform holds a value that is not finite")
+    signal = np.asarray(signal, dtype=float)
+    if len(time) != len(signal) or len(time) < 2:
+        raise MeasureError(f"the {what} needs two or more points")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(signal))):
+        raise MeasureError(f"the {what} holds a value that is not finite")
     if np.any(np.diff(time) <= 0):
         raise MeasureError("time does not increase")
+    return time, signal
+
+
+def rising_edges(time, out, level):
+    # crossings of level from below, interpolated; an output that starts high has not risen
+    time, out = checked_waveform(time, out, "output waveform")
     above = out > level
     crossings = np.nonzero(~above[:-1] & above[1:])[0]
     fraction = (level - out[crossings]) / (out[crossings + 1] - out[crossings])
@@ -282,15 +287,8 @@ def fired(edges, starts, width):
 
 def valleys(time, signal, starts):
     # lowest value of the signal between each start and the next, the last one up to the end
-    time = np.asarray(time, dtype=float)
-    signal = np.asarray(signal, dtype=float)
+    time, signal = checked_waveform(time, signal)
     starts = np.asarray(starts, dtype=float)
-    if len(time) != len(signal) or len(time) < 2:
-        raise MeasureError("the waveform needs two or more points")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(signal))):
-        raise MeasureError("the waveform holds a value that is not finite")
-    if np.any(np.diff(time) <= 0):
-        raise MeasureError("time does not increase")
     if len(starts) < 2 or np.any(np.diff(starts) <= 0):
         raise MeasureError("valleys need two or more increasing starts")
     if starts[0] < time[0] or starts[-1] >= time[-1]:
