@@ -216,6 +216,30 @@ against 19.9 mV for the transistors. The 50-pulse rows do not see it. This is
 an open fault. Holds of the servo during pulses were tried and none is built
 (design notes, sections 4.11 and 11).
 
+With the channel's noise added at the input (``make baseline_noise``, tt,
+ss_hot and ff_hot, schematic cells with the extracted CSA core, seed 1 and a
+noise-free run each), the table below gives the baseline in 2 ms of quiet, at
+the end of a 1 ms steady 200 kHz train that follows it, and after a 500 us
+Poisson burst at 2 MHz.
+
+=========  =========  ============  ==========  ============  =====================
+Corner     Run        Quiet mean    False       Train shift   Baseline 1 ms after
+                      VSH - VREF    counts      (unsettled)   the burst
+=========  =========  ============  ==========  ============  =====================
+tt         seed 1     0.18 mV       0           5.95 %        9.7 mV low
+tt         no noise   0.24 mV       0           6.42 %        10.0 mV low
+ss_hot     seed 1     -0.09 mV      0           5.60 %        10.3 mV low
+ss_hot     no noise   -0.03 mV      0           5.99 %        10.8 mV low
+ff_hot     seed 1     0.57 mV       0           8.46 %        10.8 mV low
+ff_hot     no noise   0.61 mV       0           8.87 %        10.8 mV low
+=========  =========  ============  ==========  ============  =====================
+
+No pulse of the train was missed or counted twice. The servo needs 1.5 to 2 ms,
+so after 1 ms the train has not settled (its valley still moved 3.6 to 3.9 mV
+over the last 500 us, noise-free), and the shift is not the settled 23.6 to
+32.4 % above. The baseline had not come back within 1 mV of its quiet value
+by the end of the run, 1 ms after the burst.
+
 6. Power
 ========
 

@@ -154,12 +154,14 @@ cut the pull of each pulse from 46.7 to 7.7 uV at tt, but its review found it ki
 (design review, section 8), and its trim samples took 60 % longer, beyond the CI budget. None is
 built. The fault stands in `signoff/pending`.
 
-`make baseline_noise` on this circuit, with the servo's own capacitor, meets its six rows at tt, ss_hot
-and ff_hot with and without noise. The quiet baseline sits within 0.61 mV of VREF, and no false count
-arises in the 2 ms of quiet or after the burst. Because the servo's time constant of 1.5 to 2 ms is
-longer than the 1 ms train, the valley is still falling at its end (2.3 to 5.8 mV below the quiet
-baseline, a threshold shift of 5.6 to 8.9 %). After the burst the baseline is still 9.7 to 10.8 mV low
-1 ms later, so it had not returned within 1 mV by the end of the run (design notes, section 7.3).
+`make baseline_noise` on this circuit, with the servo's own capacitor, ends SIGNOFF FAIL with 6 of its
+7 rows met at tt, ss_hot and ff_hot, with and without noise. The quiet baseline sits within 0.61 mV of
+VREF, and no false count arises in the 2 ms of quiet or after the burst. Because the servo's time
+constant of 1.5 to 2 ms is longer than the 1 ms train, the valley is still falling at its end (2.3 to
+5.8 mV below the quiet baseline, a threshold shift of 5.6 to 8.9 %, met only because the train is
+short), and the row that checks for a settled train fails: the noise-free valley moved by 3.6 to
+3.9 mV over the last 500 us. After the burst the baseline is still 9.7 to 10.8 mV low 1 ms later, so it
+had not returned within 1 mV by the end of the run (design notes, section 7.3).
 
 ## CI cost
 
