@@ -138,7 +138,7 @@ extracted core, ``make plots``).
 ------------
 
 Threshold scans on the model at tt, with seeded noise sized so that VSH
-carries the 4.26 mV rms of the noise bench, are shown below (``make
+carries the 4.33 mV rms of the noise bench, are shown below (``make
 scurves``). The noise of a transient is an estimate from ``.noise``.
 
 .. image:: scurves.png

@@ -64,14 +64,14 @@ extracted from its drawn layout and the other blocks are schematics. Power is he
 | dispersion after trim        | 20 e- rms        | 8.7 (ff_cold) to 12.3 e- (ss_cold), 20 samples a corner |
 | untrimmed sigma / DAC step   | 5 LSB or less    | 2.82 to 3.25 LSB                                       |
 | power at tt                  | 60 uW            | 29.7 uW                                                |
-| model peak against the transistors | within 5 % | 0.10 to 1.79 % (ff_hot)                               |
+| model peak against the transistors | within 5 % | 0.11 to 1.78 % (ff_hot)                               |
 | trim search bench, reset test, codes | 0 failures, 0 unknown outputs, 32 codes | 0, 0, 32            |
 | trim search through the flow | slack 0 ns or more, 0 violations | setup 37.52 ns, hold 0.097 ns, 0 violations |
 | core phase margin (core alone, `signoff/csa_core.toml`) | 55 deg or more | 76.3 to 86.3 deg     |
 | leakage 60 to 120 pA (own row) | 150 e- or less | 7.2 e- worst (ff_hot)                                 |
 | ITH step of 10 %, THR - VSH 50 us later (own row) | 1 mV or less | 0.006 mV at tt, 0.003 mV at ss_cold  |
 | VSH against VREF at the operating point (own row) | 5 mV or less | 0.86 mV worst (ff_cold)      |
-| steady 200 kHz train, threshold over pulse height (own row, `make trains`) | 15 % or less | not rerun on this circuit; 23.4 to 34.0 % on the circuit before it (design review, N1), not met |
+| steady 200 kHz train, threshold over pulse height (own row, `make trains`) | 15 % or less | 23.6 to 32.4 %, not met (design review, N1) |
 
 Every one of the 100 fixed-seed mismatch samples gives a value. The untrimmed threshold spread is 93.4
 to 100.8 e rms over the samples of each corner and the DAC step 23.9 to 30.0 e. Some operating points
@@ -109,18 +109,19 @@ capacitance term), and a DC sweep of the CSA and shaper with the servo's output 
 shaper transfer). It then compares the model's 8.047 keV peak with the transistors' and uses about 30
 core-seconds a corner.
 
-The model's curves at tt are made by `make scurves` and `make countrate` and are listed below. They
-were made on the circuit before the threshold reference and bias changes of this cut and were not rerun.
+The model's curves at tt are made by `make scurves` and `make countrate` on this circuit, with the
+model's baseline servo, and are listed below.
 
 | Curve                          | Result                                                                  |
 |--------------------------------|-------------------------------------------------------------------------|
-| S-curve, 8.047 keV photons     | 50 % at 73.6 mV (2015 e), width 3.47 mV (95 e), 0.82 of the ENC of 115 e |
-| S-curve, no charge             | 50 % at 1.9 mV (52 e), width 4.29 mV (117 e)                            |
-| count rate, 10 kHz to 3 MHz    | paralyzable dead time 2.46 us, residual 1.3 % of the photon rate        |
+| S-curve, 8.047 keV photons     | 50 % at 68.4 mV (1848 e), width 4.43 mV (120 e), 1.03 of the ENC of 116 e |
+| S-curve, no charge             | 50 % at 2.1 mV (56 e), width 4.40 mV (119 e)                            |
+| count rate, 10 kHz to 3 MHz    | paralyzable dead time 2.14 us, residual 1.9 % of the photon rate        |
+| steady 200 kHz train           | valley 25.4 mV below the quiet baseline, against 19.9 mV for the transistors (`make trains`) |
 
-The noise is a seeded trrandom current into the input, scaled so that VSH carries the 4.26 mV rms of the
-noise bench's `.noise`. The photon S-curve's width is 0.82 of the ENC; its cause was not examined
-separately.
+The noise is a seeded trrandom current into the input, scaled so that VSH carries the 4.33 mV rms of the
+noise bench's `.noise`. The photon scan sends a photon every 8 us, and the servo pulls the baseline down
+over its 300 photons, which lowers its 50 % point and widens it.
 
 ## Trim search
 
@@ -166,11 +167,13 @@ had not returned within 1 mV by the end of the run (design notes, section 7.3).
 ## CI cost
 
 A clean clone's `time bash .ci/run` with an empty HOME on the 8-core development machine took
-23.7 minutes of wall time and 149.1 core-minutes (147.6 user, 1.5 sys) in the CI run of commit 537776a,
+18.3 minutes of wall time and 124.8 core-minutes (123.5 user, 1.3 sys) in the CI run of commit ff46d41,
 with the model, logic and flow benches and six planted faults. That is within the project's budget of
-150 core-minutes, with little margin. On a 2-core machine it is about 75 minutes, within the 120-minute
-limit of CI. The trim bench takes most of it: 46 to 92 core-seconds a sample on average over the five
-corners, most at ss_cold.
+150 core-minutes. On a 2-core machine it is about 63 minutes, within the 120-minute limit of CI. The
+trim bench takes most of it: 37 (ff_hot) to 78 (ss_cold) core-seconds a sample on average over the five
+corners. The run before it took 149.1 core-minutes. About 2 core-minutes of the difference are the rate bench,
+which CI no longer runs outside the sign-off, and about 18 the trim bench, whose code and figures did not
+change but whose samples ran faster on this run; the cause of that was not traced.
 
 ## Use
 
