@@ -180,15 +180,7 @@ FIGURES = ("pulse_mv", "quiet_mean_mv", "quiet_offset_mv", "quiet_window_rms_mv"
 def report_setup(corner, figures, sizing):
     print(f"baselinenoise {corner}: ITH {figures['ith_na']:.3f} nA, amplitude {figures['amplitude_mv']:.2f} mV, "
           f"VSH noise {figures['noise_uv'] / 1e3:.3f} mV rms (.noise)")
-    lines = {
-        "ith_na": figures["ith_na"],
-        "amplitude_mv": figures["amplitude_mv"],
-        "noise_uv": figures["noise_uv"],
-        "white_nv_rthz": math.sqrt(sizing["white"]) * 1e9,
-        "flicker_corner_khz": noisyrate.corner_khz(sizing),
-        "sizing_scale": sizing["scale"],
-    }
-    for name, value in lines.items():
+    for name, value in noisyrate.setup_lines(figures, sizing).items():
         print(f"{name} = {value:.6g}")
     sys.stdout.flush()
 

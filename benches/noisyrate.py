@@ -153,6 +153,19 @@ def setup(bench):
 #  Report
 # ==============================================================================
 
+def setup_lines(figures, sizing):
+    # figures of the set-up run and of the noise source's sizing
+    return {
+        "ith_na": figures["ith_na"],
+        "amplitude_mv": figures["amplitude_mv"],
+        "noise_uv": figures["noise_uv"],
+        "white_nv_rthz": math.sqrt(sizing["white"]) * 1e9,
+        "flicker_corner_khz": corner_khz(sizing),
+        "white_share_pct": sizing["white_share"] * 100,
+        "sizing_scale": sizing["scale"],
+    }
+
+
 def report(corner, figures, sizing, quiet, runs):
     print(f"noisyrate {corner}: ITH {figures['ith_na']:.3f} nA, amplitude {figures['amplitude_mv']:.2f} mV, "
           f"VSH noise {figures['noise_uv'] / 1e3:.3f} mV rms (.noise)")
@@ -166,19 +179,13 @@ def report(corner, figures, sizing, quiet, runs):
               f"{values.get('noise_expected_uv', 0) / 1e3:>10.3f}"
               f"{millivolts(values['rise_overdrive_mv'])}{millivolts(values['fall_overdrive_mv'])}")
 
-    lines = {
-        "ith_na": figures["ith_na"],
-        "amplitude_mv": figures["amplitude_mv"],
-        "noise_uv": figures["noise_uv"],
-        "white_nv_rthz": math.sqrt(sizing["white"]) * 1e9,
-        "flicker_corner_khz": corner_khz(sizing),
-        "white_share_pct": sizing["white_share"] * 100,
-        "sizing_scale": sizing["scale"],
+    lines = setup_lines(figures, sizing)
+    lines.update({
         "misses_noise_free": quiet["misses"],
         "double_counts_noise_free": quiet["double_counts"],
         "rise_overdrive_mv": quiet["rise_overdrive_mv"],
         "fall_overdrive_mv": quiet["fall_overdrive_mv"],
-    }
+    })
     for name, value in lines.items():
         if value is not None:
             print(f"{name} = {value:.6g}")
