@@ -187,13 +187,13 @@ leakage`` (extracted core, ITH set for half the amplitude at each leakage) on
 the circuit before the threshold reference and bias changes of this cut; it
 was not rerun. The counts are given below.
 
-=========  ======  ======  ======  ======  ======  ======  ======
-Corner     0 pA    30 pA   60 pA   120 pA  250 pA  350 pA  420 pA
-=========  ======  ======  ======  ======  ======  ======  ======
-tt         50      not run 50      50      50      50      1
-ss_cold    50      50      50      50      1       not run not run
-ff_hot     50      not run 50      50      50      not run not run
-=========  ======  ======  ======  ======  ======  ======  ======
+=========  =======  =======  =======  =======  =======  =======  =======
+Corner     0 pA     30 pA    60 pA    120 pA   250 pA   350 pA   420 pA
+=========  =======  =======  =======  =======  =======  =======  =======
+tt         50       not run  50       50       50       50       1
+ss_cold    50       50       50       50       1        not run  not run
+ff_hot     50       not run  50       50       50       not run  not run
+=========  =======  =======  =======  =======  =======  =======  =======
 
 The 60 pA column is the CI run's count row. The channel counts every pulse
 from 0 to 350 pA at tt and at ff_hot up to 250 pA, the highest point run, and
