@@ -248,10 +248,10 @@ def model_parameters(front, current, csa_swing, shaper_swing):
 #  Comparison
 # ==============================================================================
 
-def main():
-    bench = Bench()
+def fitted_model(bench):
+    # every parameter of the model at this corner, from the transistors, and the model's
+    # photon and small pulse with them
     bench.compile()
-
     front = front_figures(front_pulses(bench))
     current, csa_swing, shaper_swing = block_sweep(bench, front["vs"])
     parameters, shaper_gain = model_parameters(front, current, csa_swing, shaper_swing)
@@ -270,7 +270,13 @@ def main():
     if final["small"]["edges"] != 0 or final["photon"]["edges"] != 1:
         raise MeasureError(f"the model's OUT rose {final['small']['edges']} times on the small pulse and "
                            f"{final['photon']['edges']} times on the photon, at half the photon's amplitude")
+    return parameters, front, final, expand_runs, shaper_gain
 
+
+def main():
+    bench = Bench()
+    parameters, front, final, expand_runs, shaper_gain = fitted_model(bench)
+    small, photon = front["small"], front["photon"]
     model_amplitude = final["photon"]["amplitude"]
     figures = {
         "peak_err_pct":       abs(model_amplitude / photon["amplitude"] - 1) * 100,
