@@ -23,6 +23,12 @@ output range at every corner, and a change of ITH moves neither VREF nor the
 baseline. Under a steady train the servo also sees the pulses, and the
 baseline moves down (section 5).
 
+The trim search (``logic/trim_search.sv``, 20 MHz clock) sets each
+channel's code by a binary search, with 256 calibration pulses of half a
+photon through CAL a decision, one every 500 us, so a search takes 0.64 s.
+The servo averages the calibration pulses as it does a train, and at this
+rate they sit 3.5 to 4.5 e below an isolated pulse (section 3).
+
 The block diagram is shown below.
 
 ::
@@ -109,7 +115,15 @@ The stretch goals (ENC of 90 e at tt, dispersion of 8 e after trim) are not
 met. The rows that the project adds are leak_shift (the threshold's distance
 from the baseline after the leakage steps from 60 to 120 pA), ith_step (THR -
 VSH 50 us after a 10 % step of ITH, against its final value) and
-servo_balance (VSH against VREF at the operating point).
+servo_balance (VSH against VREF at the operating point), and search_codes.
+search_codes runs the shipped trim search against the Verilog-A model with
+the corner's parameters at the search's own strobe times, with 140 e rms of
+noise, an assumed DAC step of 23.9 e and 17 untrimmed offsets from -320 to
++320 e. It holds each found code within one of the highest code at which an
+isolated calibration pulse fires. The model's servo pulls more than the
+transistors' (a steady 200 kHz photon train 25.4 mV down at tt against
+19.9 mV, ``make countrate`` and ``make trains``). The row is held at tt,
+ss_cold and ff_hot.
 
 4. Main curves
 ==============

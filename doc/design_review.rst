@@ -126,6 +126,13 @@ covers it.
        and the layout fault, and the channel benches on its extracted netlist.
      - csa_core configuration (drc, lvs, faults)
      - built; the planted open replica finger is caught by LVS
+   * - T1
+     - serious
+     - Calibration pulses every 5 us: the servo averaged them, and searches
+       ended up to 15 codes low.
+     - One pulse every 500 us.
+     - calsearch (search_codes), three corners
+     - within 1 code
 
 2. Review of the first transistor cut
 =====================================

@@ -10,10 +10,16 @@
 // One code moves the threshold by only 0.3 of the 115 e rms noise, so a
 // decision one code from the 50 % point needs many pulses. With 256 a
 // decision, such a decision is wrong about once in 10^4.
+//
+// The channel's baseline servo averages the unipolar calibration pulses, so
+// their rate pulls the baseline down by an amount inversely proportional to
+// the spacing. At 20 MHz the default of 10000 clocks is a pulse every 500 us,
+// where the pull is 3.4 to 4.5 e on the channel's model (calsearch bench),
+// below a fifth of the smallest DAC step, and the search takes 0.64 s.
 
 module trim_search #(
     parameter int PULSES  = 256,    // calibration pulses a decision
-    parameter int SPACING = 100     // clocks from one calibration pulse to the next
+    parameter int SPACING = 10000   // clocks from one calibration pulse to the next
 ) (
     input  logic       clk,
     input  logic       rst_n,

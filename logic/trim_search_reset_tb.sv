@@ -8,8 +8,6 @@ module trim_search_reset_tb;
 
     localparam real CLOCK_NS = 50.0;
     localparam int  PULSES   = 256;
-    localparam int  SPACING  = 100;
-    localparam int  SEARCH   = (5 * (PULSES + 1) + 4) * SPACING;
 
     logic       clk = 1'b0;
     logic       rst_n;
@@ -21,7 +19,8 @@ module trim_search_reset_tb;
 
     always #(CLOCK_NS / 2.0) clk = ~clk;
 
-    trim_search #(.PULSES(PULSES), .SPACING(SPACING)) dut (
+    // the shipped calibration spacing, the module's default
+    trim_search #(.PULSES(PULSES)) dut (
         .clk, .rst_n, .start, .hit, .cal, .trim, .done
     );
 
@@ -42,6 +41,13 @@ module trim_search_reset_tb;
                 unknown_bits[index] = 1'b1;
         checks = checks + 1;
     endtask
+
+    // Outputs change only on the clock or the reset, and an output that turns
+    // unknown changes, so a check on every change of an output, beside the
+    // checks on the clock in and after reset, sees every unknown value. It keeps
+    // the shipped spacing's long search cheap to run.
+    always @(cal or trim or done)
+        check_known();
 
     task automatic check_reset_values;
         check_known();
@@ -95,20 +101,16 @@ module trim_search_reset_tb;
         respond = 1'b1;
         @(negedge clk) start = 1'b1;
         @(negedge clk) start = 1'b0;
-        repeat (SEARCH) begin
-            @(negedge clk);
-            check_known();
-        end
+        #((5 * (PULSES + 1) + 4) * dut.SPACING * CLOCK_NS);
+        @(negedge clk);
         if (done !== 1'b1)
-            $display("FAIL: no DONE within %0d clocks", SEARCH);
+            $display("FAIL: no DONE within %0d clocks", (5 * (PULSES + 1) + 4) * dut.SPACING);
 
         // reset in the middle of a search, off the clock edge
         @(negedge clk) start = 1'b1;
         @(negedge clk) start = 1'b0;
-        repeat (2 * PULSES * SPACING) begin
-            @(negedge clk);
-            check_known();
-        end
+        #(2 * PULSES * dut.SPACING * CLOCK_NS);
+        @(negedge clk);
         @(posedge clk);
         #3;
         rst_n   = 1'b0;

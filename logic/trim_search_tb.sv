@@ -12,7 +12,9 @@ module trim_search_tb;
 
     localparam real CLOCK_NS  = 50.0;        // 20 MHz
     localparam int  PULSES    = 256;
-    localparam int  SPACING   = 100;         // 5 us, the channel's 200 kHz
+    // The behavioural channel has no baseline, so the spacing sets only the
+    // run's length; the shipped spacing runs in the calsearch bench.
+    localparam int  SPACING   = 100;         // 5 us
     localparam real HALF_E    = 1117.5;      // half of the 2235 e photon
     localparam real OFFSET_E  = 83.0;        // untrimmed offset of this channel
     localparam real STEP_E    = 34.0;

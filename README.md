@@ -66,7 +66,8 @@ extracted from its drawn layout and the other blocks are schematics. Power is he
 | power at tt                  | 60 uW            | 29.7 uW                                                |
 | model peak against the transistors | within 5 % | 0.11 to 1.78 % (ff_hot)                               |
 | trim search bench, reset test, codes | 0 failures, 0 unknown outputs, 32 codes | 0, 0, 32            |
-| trim search through the flow | slack 0 ns or more, 0 violations | setup 37.52 ns, hold 0.097 ns, 0 violations |
+| trim search through the flow | slack 0 ns or more, 0 violations | setup 37.88 ns, hold 0.092 ns, 0 violations |
+| trim search at its own calibration timing, on the model (own row) | within 1 code | 1 code at tt, ss_cold and ff_hot, 14 of 17 searches on the right code |
 | core phase margin (core alone, `signoff/csa_core.toml`) | 55 deg or more | 76.3 to 86.3 deg     |
 | leakage 60 to 120 pA (own row) | 150 e- or less | 7.2 e- worst (ff_hot)                                 |
 | ITH step of 10 %, THR - VSH 50 us later (own row) | 1 mV or less | 0.006 mV at tt, 0.003 mV at ss_cold  |
@@ -127,11 +128,25 @@ over its 300 photons, which lowers its 50 % point and widens it.
 
 `logic/trim_search.sv` finds each channel's trim code by a binary search, MSB first. Each decision fires
 256 calibration pulses and compares the count of hits with 128, because one code moves the threshold by
-only 0.3 of the 115 e rms noise. It runs at 20 MHz with a calibration pulse every 5 us, synchronises the
-discriminator's output, and resets asynchronously to code 16. `logic/run_logic.py` runs its
-self-checking bench around a behavioural channel (step 34 e, ENC 115 e, fixed seed) and an Icarus reset
-test, and `logic/run_flow.py` takes it through the kit's stock OpenROAD flow to detailed routing, timed
-one corner at a time at the slow and fast corners with a 5 % derate.
+only 0.3 of the 115 e rms noise. It runs at 20 MHz with a calibration pulse every 500 us (SPACING of
+10000 clocks), so a search takes 0.64 s. It synchronises the discriminator's output and resets
+asynchronously to code 16.
+
+The spacing is set by the baseline servo, which averages the unipolar calibration pulses and pulls the
+baseline down in proportion to their rate. The calsearch bench (`logic/calsearch.py`, row search_codes)
+runs the shipped search against the Verilog-A model with the corner's parameters. It records the search's
+strobe times in Verilator, runs the model through that calibration train and replays each pulse's height,
+with 140 e rms of noise, to 17 searches at untrimmed offsets from -320 to +320 e. A DAC step of 23.9 e
+is assumed, the smallest of the trim samples. At 500 us the pulses sit 3.5 to 4.5 e below an isolated
+one at tt, ss_cold and ff_hot, and every search ends within one code of the highest code at which an
+isolated pulse fires. The model's servo pulls a 200 kHz photon train about 28 % more than the
+transistors do, so these figures are on the high side.
+
+`logic/run_logic.py` runs a self-checking bench around a behavioural channel and an Icarus reset test.
+The behavioural channel has a step of 34 e, an ENC of 115 e, a fixed seed and no baseline, and runs at a
+5 us spacing to keep its 33 searches short. The reset test runs the shipped spacing. `logic/run_flow.py`
+takes the search through the kit's stock OpenROAD flow to detailed routing, timed one corner at a time at
+the slow and fast corners with a 5 % derate.
 
 ## Outside CI
 
@@ -201,7 +216,8 @@ make, runs `make test` on its clean clone, and prints `signoff/pending`.
 ## Sign-off
 
 The project needs `signoff`, the sign-off tool installed on the design machines, together with
-ngspice 45, KLayout and the IHP SG13G2 kit under `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` is
+ngspice 45, OpenVAF, KLayout, Icarus Verilog 13, Verilator 5, the kit's OpenROAD flow and the IHP SG13G2
+kit under `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` is
 signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending` with its reason.
 In the CI run of this cut both the channel's and the CSA core's configurations end `SIGNOFF PASS`;
 `signoff/pending` holds the stretch goals and the project's own open items, which the command does not
