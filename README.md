@@ -182,14 +182,14 @@ had not returned within 1 mV by the end of the run (design notes, section 7.3).
 ## CI cost
 
 A clean clone's `time bash .ci/run` with an empty HOME on the 8-core development machine took
-16.3 minutes of wall time and 111.4 core-minutes (110.2 user, 1.2 sys) in the CI run of commit 1782c6c,
-with the model, logic and flow benches and six planted faults. That is within the project's budget of
-150 core-minutes. On a 2-core machine it is about 56 minutes, within the 120-minute limit of CI. The
-trim bench takes most of it, about 88 core-minutes: 36 (ff_hot) to 69 (ss_cold) core-seconds a sample
-on average over the five corners. The run recorded before took 149.1 core-minutes. About 2 core-minutes
-of the difference are the rate bench, which CI no longer runs outside the sign-off, and most of the rest
-is the trim bench, whose code and figures did not change but whose samples ran faster; the cause of that
-was not traced.
+20.2 minutes of wall time and 135.6 core-minutes (134.0 user, 1.6 sys) in the CI run of commit a867903,
+with the model, calsearch, logic and flow benches and six planted faults. That is within the project's
+budget of 150 core-minutes. On a 2-core machine it is about 68 minutes, within the 120-minute limit of
+CI. The trim bench takes most of it, about 101 core-minutes: 42 (ff_hot) to 81 (ss_cold) core-seconds a
+sample on average over the five corners, against 36 to 69 in the run recorded before (111.4
+core-minutes), with the same figures; the cause of that spread between runs was not traced. The
+calsearch bench takes about 69 core-seconds a corner at three corners, and the reset test at the shipped
+calibration spacing about 27 core-seconds, run twice with the trim-search fault.
 
 ## Use
 
