@@ -91,9 +91,10 @@ def read_strobes(path):
 
 def pulse_heights(time, signal, strobes, window=PEAK_WINDOW):
     """Each pulse's peak over the last sample before the first strobe, the quiet baseline.
+    A pulse that does not rise above it, or peaks at its window's edge, fails.
 
-    The peak is the largest sample after the strobe and before the next strobe or the
-    window's end, refined by a parabola through it and its neighbours.
+    The peak is searched after the strobe and before the next strobe or the window's end,
+    and refined by a parabola through three samples (modellib.pulse_peak).
     """
     time, signal = lib.checked_waveform(time, signal, "VSH")
     strobes = np.asarray(strobes, dtype=float)
@@ -101,28 +102,7 @@ def pulse_heights(time, signal, strobes, window=PEAK_WINDOW):
         raise MeasureError("the waveform does not span every strobe and its window")
     quiet = signal[np.flatnonzero(time <= strobes[0])[-1]]
     ends = np.minimum(strobes + window, np.append(strobes[1:], np.inf))
-    heights = np.empty(len(strobes))
-    for index, (begin, end) in enumerate(zip(strobes, ends)):
-        chosen = np.flatnonzero((time > begin) & (time < end))
-        if len(chosen) < 3:
-            raise MeasureError(f"the pulse at {begin * 1e6:.3f} us has fewer than three samples")
-        top = chosen[np.argmax(signal[chosen])]
-        peak = signal[top]
-        if chosen[0] < top < chosen[-1]:
-            t0, t1, t2 = time[top - 1:top + 2]
-            v0, v1, v2 = signal[top - 1:top + 2]
-            # vertex of the parabola through the three samples
-            denominator = (t0 - t1) * (t0 - t2) * (t1 - t2)
-            a = (t2 * (v1 - v0) + t1 * (v0 - v2) + t0 * (v2 - v1)) / denominator
-            b = (t2 * t2 * (v0 - v1) + t1 * t1 * (v2 - v0) + t0 * t0 * (v1 - v2)) / denominator
-            if a < 0:
-                vertex = -b / (2 * a)
-                if t0 < vertex < t2:
-                    c = v1 - a * t1 * t1 - b * t1
-                    peak = max(peak, a * vertex * vertex + b * vertex + c)
-        heights[index] = peak - quiet
-    if heights[0] <= 0:
-        raise MeasureError(f"the first calibration pulse has no height ({heights[0] * 1e3:.3f} mV)")
+    heights = np.array([lib.pulse_peak(time, signal, quiet, begin, end)[0] for begin, end in zip(strobes, ends)])
     return heights
 
 
@@ -247,18 +227,9 @@ def simulate(binary, folder, name, arguments):
 def model_train(folder, parameters, vdd, strobes):
     # the model through the calibration train, its threshold out of reach
     points = lib.charge_pwl(strobes, HALF_E * lib.ELECTRON)
-    stop = strobes[-1] + TAIL
-    lines = ["* calsearch: the calibration train on the model",
-             f"VDD vdd 0 {vdd}",
-             f"VTH thr 0 {parameters['voffset'] + 1.0:.6f}",
-             "IQ 0 in pwl(", *[f"+ {when:.9e} {value:.6e}" for when, value in points], "+ )",
-             "N0 in thr vsh out vdd 0 channel_model",
-             modelrun.model_card(parameters), ".control", "set num_threads=1",
-             f"tran 10n {stop:.6e} 0 {PEAK_STEP:.1e}",
-             "set wr_singlescale", "set wr_vecnames", "wrdata train.txt v(vsh)",
-             ".endc", ".end"]
-    modelrun.run_deck(folder, "train", lines)
-    data = lib.read_waveform(folder / "train.txt", ["v(vsh)"])
+    data = modelrun.run_charges(folder, "train", "calsearch: the calibration train on the model", points,
+                                parameters, parameters["voffset"] + 1.0,
+                                f"tran 10n {strobes[-1] + TAIL:.6e} 0 {PEAK_STEP:.1e}", "v(vsh)", vdd)
     return data["time"], data["v(vsh)"]
 
 

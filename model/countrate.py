@@ -39,27 +39,13 @@ TRAIN_SETTLED = 0.2e-3       # valley movement allowed over that time, V
 #  Runs
 # ==============================================================================
 
-def run_charges(folder, name, title, points, parameters, threshold, tran, vector):
-    # the model with a fixed threshold, fed by a charge source, one vector written
-    lines = [f"* countrate: {title}",
-             f"VDD vdd 0 {VDD}",
-             f"VTH thr 0 {threshold:.6f}",
-             "IQ 0 in pwl(", *[f"+ {when:.9e} {value:.6e}" for when, value in points], "+ )",
-             "N0 in thr vsh out vdd 0 channel_model",
-             modelrun.model_card(parameters), ".control", "set num_threads=1", tran,
-             "set wr_singlescale", "set wr_vecnames", f"wrdata {name}.txt {vector}",
-             ".endc", ".end"]
-    modelrun.run_deck(folder, name, lines)
-    return lib.read_waveform(folder / f"{name}.txt", [vector])
-
-
 def count(folder, index, rate, parameters, threshold):
     arrivals = lib.poisson_arrivals(rate, PHOTONS, SEED + index, FIRST)
     points = lib.charge_pwl(arrivals, lib.PHOTON_E * lib.ELECTRON)
     stop = arrivals[-1] + TAIL
     name = f"rate_{index:02d}"
-    data = run_charges(folder, name, f"{rate:.0f} per second", points, parameters, threshold,
-                       f"tran 10n {stop:.6e} 0 {MAX_STEP:.1e}", "v(out)")
+    data = modelrun.run_charges(folder, name, f"countrate: {rate:.0f} per second", points, parameters,
+                                threshold, f"tran 10n {stop:.6e} 0 {MAX_STEP:.1e}", "v(out)", VDD)
     edges = lib.rising_edges(data["time"], data["v(out)"], VDD / 2)
     span = arrivals[-1] - FIRST
     return PHOTONS / span, len(edges) / span
@@ -72,8 +58,9 @@ def steady_valley(folder, parameters, threshold):
     arrivals = FIRST + period * np.arange(int(TRAIN_TIME / period))
     points = lib.charge_pwl(arrivals, lib.PHOTON_E * lib.ELECTRON)
     stop = arrivals[-1] + period
-    data = run_charges(folder, "train", "steady train", points, parameters, threshold,
-                       f"tran 10n {stop:.6e} {stop - 2 * TRAIN_EARLIER:.6e} {TRAIN_STEP:.1e}", "v(vsh)")
+    data = modelrun.run_charges(folder, "train", "countrate: steady train", points, parameters, threshold,
+                                f"tran 10n {stop:.6e} {stop - 2 * TRAIN_EARLIER:.6e} {TRAIN_STEP:.1e}",
+                                "v(vsh)", VDD)
     shift = round(TRAIN_EARLIER / period)
     starts = arrivals[-2 * shift:]
     lows = lib.valleys(data["time"], data["v(vsh)"], starts[1:]) - parameters["voffset"]

@@ -59,6 +59,20 @@ def run_deck(folder, name, lines):
     return text
 
 
+def run_charges(folder, name, title, points, parameters, threshold, tran, vector, vdd):
+    # the model with a fixed threshold, fed by a charge source, one vector written
+    lines = [f"* {title}",
+             f"VDD vdd 0 {vdd}",
+             f"VTH thr 0 {threshold:.6f}",
+             "IQ 0 in pwl(", *[f"+ {when:.9e} {value:.6e}" for when, value in points], "+ )",
+             "N0 in thr vsh out vdd 0 channel_model",
+             model_card(parameters), ".control", "set num_threads=1", tran,
+             "set wr_singlescale", "set wr_vecnames", f"wrdata {name}.txt {vector}",
+             ".endc", ".end"]
+    run_deck(folder, name, lines)
+    return lib.read_waveform(Path(folder) / f"{name}.txt", [vector])
+
+
 # ==============================================================================
 #  Figures of the model bench
 # ==============================================================================

@@ -137,8 +137,9 @@ baseline down in proportion to their rate. The calsearch bench (`logic/calsearch
 runs the shipped search against the Verilog-A model with the corner's parameters. It records the search's
 strobe times in Verilator, runs the model through that calibration train and replays each pulse's height,
 with 140 e rms of noise, to 17 searches at untrimmed offsets from -320 to +320 e. A DAC step of 23.9 e
-is assumed, the smallest of the trim samples. At 500 us the pulses sit 3.5 to 4.5 e below an isolated
-one at tt, ss_cold and ff_hot, and every search ends within one code of the highest code at which an
+is assumed, the smallest of the trim samples. In the CI run (model, with parameters from the schematic
+cells and the extracted core) the pulses sit 3.5 to 4.5 e below an isolated one at 500 us at tt, ss_cold
+and ff_hot, and every search ends within one code of the highest code at which an
 isolated pulse fires. The model's servo pulls a 200 kHz photon train about 28 % more than the
 transistors do, so these figures are on the high side.
 
