@@ -27,7 +27,7 @@ The trim search (``logic/trim_search.sv``, 20 MHz clock) sets each
 channel's code by a binary search, with 256 calibration pulses of half a
 photon through CAL a decision, one every 500 us, so a search takes 0.64 s.
 The servo averages the calibration pulses as it does a train, and at this
-rate they sit 3.5 to 4.5 e below an isolated pulse on the model (CI run,
+rate they sit 3.5 to 4.4 e below an isolated pulse on the model (CI run,
 section 3).
 
 The block diagram is shown below.

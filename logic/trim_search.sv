@@ -14,7 +14,7 @@
 // The channel's baseline servo averages the unipolar calibration pulses, so
 // their rate pulls the baseline down by an amount inversely proportional to
 // the spacing. At 20 MHz the default of 10000 clocks is a pulse every 500 us,
-// where the pull is 3.5 to 4.5 e on the channel's model (calsearch bench),
+// where the pull is 3.5 to 4.4 e on the channel's model (calsearch bench),
 // below a fifth of the smallest DAC step, and the search takes 0.64 s.
 
 module trim_search #(

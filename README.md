@@ -138,7 +138,7 @@ runs the shipped search against the Verilog-A model with the corner's parameters
 strobe times in Verilator, runs the model through that calibration train and replays each pulse's height,
 with 140 e rms of noise, to 17 searches at untrimmed offsets from -320 to +320 e. A DAC step of 23.9 e
 is assumed, the smallest of the trim samples. In the CI run (model, with parameters from the schematic
-cells and the extracted core) the pulses sit 3.5 to 4.5 e below an isolated one at 500 us at tt, ss_cold
+cells and the extracted core) the pulses sit 3.5 to 4.4 e below an isolated one at 500 us at tt, ss_cold
 and ff_hot, and every search ends within one code of the highest code at which an
 isolated pulse fires. The model's servo pulls a 200 kHz photon train about 28 % more than the
 transistors do, so these figures are on the high side.
@@ -183,14 +183,17 @@ had not returned within 1 mV by the end of the run (design notes, section 7.3).
 ## CI cost
 
 A clean clone's `time bash .ci/run` with an empty HOME on the 8-core development machine took
-20.2 minutes of wall time and 135.6 core-minutes (134.0 user, 1.6 sys) in the CI run of commit a867903,
-with the model, calsearch, logic and flow benches and six planted faults. That is within the project's
-budget of 150 core-minutes. On a 2-core machine it is about 68 minutes, within the 120-minute limit of
-CI. The trim bench takes most of it, about 101 core-minutes: 42 (ff_hot) to 81 (ss_cold) core-seconds a
-sample on average over the five corners, against 36 to 69 in the run recorded before (111.4
-core-minutes), with the same figures; the cause of that spread between runs was not traced. The
-calsearch bench takes about 69 core-seconds a corner at three corners, and the reset test at the shipped
-calibration spacing about 27 core-seconds, run twice with the trim-search fault.
+24.4 minutes of wall time and 162.6 core-minutes (160.8 user, 1.8 sys) in the CI run of commit 59aad46,
+with the model, calsearch, logic and flow benches and six planted faults. That is over the project's
+budget of 150 core-minutes. The run of commit a867903 before it, whose benches differ only in how the
+calsearch bench reads its peaks, took 135.6 core-minutes (134.0 user, 1.6 sys) and 20.2 minutes, and
+both gave the same values in every row. Every bench took more core time in the later run for the same
+work (the calsearch bench 92 to 97 against 68 to 70 core-seconds a corner, the model bench 25 to 34
+against 25 to 27), so the machine ran slower; the cause was not traced. On a 2-core machine the later
+run is about 82 minutes, within the 120-minute limit of CI. The trim bench takes most of it, 124
+core-minutes: 47 (ff_hot) to 109 (ss_cold) core-seconds a sample on average over the five corners, and
+42 to 81 in the earlier run. The calsearch bench and the reset test at the shipped calibration spacing
+(27 core-seconds, run twice with the trim-search fault) add about 5 core-minutes to the runs before them.
 
 ## Use
 
