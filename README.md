@@ -183,17 +183,21 @@ had not returned within 1 mV by the end of the run (design notes, section 7.3).
 ## CI cost
 
 A clean clone's `time bash .ci/run` with an empty HOME on the 8-core development machine took
-24.4 minutes of wall time and 162.6 core-minutes (160.8 user, 1.8 sys) in the CI run of commit 59aad46,
-with the model, calsearch, logic and flow benches and six planted faults. That is over the project's
-budget of 150 core-minutes. The run of commit a867903 before it, whose benches differ only in how the
-calsearch bench reads its peaks, took 135.6 core-minutes (134.0 user, 1.6 sys) and 20.2 minutes, and
-both gave the same values in every row. Every bench took more core time in the later run for the same
-work (the calsearch bench 92 to 97 against 68 to 70 core-seconds a corner, the model bench 25 to 34
-against 25 to 27), so the machine ran slower; the cause was not traced. On a 2-core machine the later
-run is about 82 minutes, within the 120-minute limit of CI. The trim bench takes most of it, 124
-core-minutes: 47 (ff_hot) to 109 (ss_cold) core-seconds a sample on average over the five corners, and
-42 to 81 in the earlier run. The calsearch bench and the reset test at the shipped calibration spacing
-(27 core-seconds, run twice with the trim-search fault) add about 5 core-minutes to the runs before them.
+21.3 minutes of wall time and 144.9 core-minutes (143.4 user, 1.5 sys) in the CI run of commit d3286f6,
+with the model, calsearch, logic and flow benches and six planted faults. That is within the project's
+budget of 150 core-minutes, with little margin. On a 2-core machine it is about 73 minutes, within the
+120-minute limit of CI. The trim bench takes most of it, 110 core-minutes: 41 (ff_hot) to 93 (ss_cold)
+core-seconds a sample on average over the five corners. The calsearch bench takes 67 to 69
+core-seconds a corner at three corners, and the reset test at the shipped calibration spacing about 27
+core-seconds, run twice with the trim-search fault; together they add about 5 core-minutes.
+
+The same work does not always take the same core time. Two runs before it, of commits a867903 and
+59aad46, whose benches differ from this one only in how the calsearch bench reads its peaks, gave the
+same values in every row and took 135.6 core-minutes (trim bench 101) and 162.6 core-minutes (trim
+bench 124), the second over the budget. In that run every bench took more core time for the same work
+(the calsearch bench 92 to 97 core-seconds a corner, the model bench up to 34 against 22 to 27), so the
+machine ran slower; the cause was not traced. Between the other two runs the trim bench alone moved by
+9 core-minutes.
 
 ## Use
 
