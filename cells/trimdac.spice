@@ -6,7 +6,7 @@
 * unit current source, steered by SEL
 * ------------------------------------------------------------------------------
 .subckt trimunit GATE SEL SELB THR VRTH VDD VSS
-XMS     MID   GATE  VDD   VDD   sg13_lv_pmos  w=1u    l=8u                 $ ITH/18, gm/ID 30, WL 8 for 3 % unit sigma
+XMS     MID   GATE  VDD   VDD   sg13_lv_pmos  w=1u    l=8u                 $ one unit, 1/18 of XMPM; gm/ID 30, WL 8 for 3 % unit sigma
 XMON    MID   SEL   THR   VSS   sg13_lv_nmos  w=0.3u  l=0.5u               $ passes THR up to 0.6 V at VDD 1.08 V
 XMOFF   MID   SELB  VRTH  VSS   sg13_lv_nmos  w=0.3u  l=0.5u               $ dump into VRTH, so its load does not move with the code
 .ends trimunit
@@ -18,16 +18,18 @@ XMOFF   MID   SELB  VRTH  VSS   sg13_lv_nmos  w=0.3u  l=0.5u               $ dum
 
 * ITH input and level shift
 * The NMOS mirror is a self-cascode because a plain L = 20 um pair gains 13 %
-* between the diode (0.25 V) and GATE (0.9 V) in weak inversion.
-XMNIC   ITH   ITH   NIN   VSS   sg13_lv_nmos  w=18u   l=1u    ng=18        $ shields XMNI, holds NIN near 0.1 V
-XMNI    NIN   ITH   VSS   VSS   sg13_lv_nmos  w=9u    l=20u   ng=18        $ 18 units of ITH/18, long for mirror match
+* between the diode (0.25 V) and GATE (0.9 V) in weak inversion. The two
+* cascodes still leave NMIR above NIN, so the copies stand above their
+* geometric ratios to ITH; the datasheet gives the step in electrons.
+XMNIC   ITH   ITH   NIN   VSS   sg13_lv_nmos  w=18u   l=1u    ng=18        $ shields XMNI from the diode's gate voltage
+XMNI    NIN   ITH   VSS   VSS   sg13_lv_nmos  w=9u    l=20u   ng=18        $ 18 units, long for mirror match
 XMNMC   GATE  ITH   NMIR  VSS   sg13_lv_nmos  w=4u    l=1u    ng=4         $ shields XMNM from the 0.9 V on GATE
-XMNM    NMIR  ITH   VSS   VSS   sg13_lv_nmos  w=1u    l=20u   ng=2         $ 2 units, 2 ITH/18, the only overhead current
-XMPD    GATE  GATE  VDD   VDD   sg13_lv_pmos  w=2u    l=8u    ng=2         $ 2 units of ITH/18
+XMNM    NMIR  ITH   VSS   VSS   sg13_lv_nmos  w=1u    l=20u   ng=2         $ 2 units, the only overhead current
+XMPD    GATE  GATE  VDD   VDD   sg13_lv_pmos  w=2u    l=8u    ng=2         $ 2 units, the diode of the PMOS copies
 XCW1    GATE  VSS   cparasitic    c=10f
 
 * main ITH copy
-XMPM    THR   GATE  VDD   VDD   sg13_lv_pmos  w=18u   l=8u    ng=18        $ 18 units, equals ITH
+XMPM    THR   GATE  VDD   VDD   sg13_lv_pmos  w=18u   l=8u    ng=18        $ 18 units, ITH's copy into THR
 XCW2    THR   VSS   cparasitic    c=10f
 
 * bit inverters

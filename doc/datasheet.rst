@@ -57,7 +57,7 @@ OUT        digital out  high while VSH is above THR
 IBIAS      current in   1.0 uA at 27 C, PTAT, sunk by the channel
 IRF        current in   1.2 nA at 27 C, rising as T squared, into the reset replica
 ITH        current in   global threshold current, 22.6 to 43.8 nA over the corners for half the 8 keV amplitude
-T0 to T4   digital in   trim code TRIM[4:0], offset binary, 16 is mid-scale, step ITH/18
+T0 to T4   digital in   trim code TRIM[4:0], offset binary, 16 is mid-scale, step 23.9 to 30.0 e over the corners (section 3)
 SU         digital in   high for the first 120 us after power-up
 SUL        digital in   high for the first 240 us after power-up
 SB         digital in   low for the first 390 us after power-up
@@ -91,6 +91,21 @@ CI run named in the README, with the CSA core extracted from its drawn layout
 (capacitance only) and the other blocks as schematics. Rows held at one
 corner show n/a at the others. A mismatch row gives the sigma over its 20
 fixed-seed samples, and the logic and flow rows run once.
+
+The enc rows are the rms output noise at VSH (``.noise``) over the
+small-signal gain of a 224 e pulse, a tenth of a photon, which the noise
+bench takes from a transient. The gain rows are taken on the 8.047 keV
+photon, which the shaper compresses, so the 224 e gain stands 6 to 11 %
+above them, and the output noise over the gain row's figure would read that
+much above the enc row. The noise bench's gain and output noise in the same
+CI run are:
+
+=========================  =========  =========  =========  =========  =========  ===============
+Figure (noise bench)       tt         ss_cold    ss_hot     ff_cold    ff_hot     ff_hot, 1.32 V
+=========================  =========  =========  =========  =========  =========  ===============
+gain of a 224 e pulse      37.3 uV/e  36.0 uV/e  31.1 uV/e  42.7 uV/e  36.2 uV/e  37.7 uV/e
+output noise at VSH, rms   4.33 mV    3.64 mV    3.98 mV    4.55 mV    4.83 mV    5.03 mV
+=========================  =========  =========  =========  =========  =========  ===============
 
 .. include:: spec_table.rst
 

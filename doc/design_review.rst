@@ -133,6 +133,13 @@ covers it.
      - One pulse every 500 us.
      - calsearch (search_codes), three corners
      - within 1 code
+   * - T2
+     - minor
+     - Documents gave the trim step as ITH/18, which the mirror exceeds, and
+       did not name the gain that divides the ENC.
+     - Step given in electrons; ENC defined on the 224 e gain.
+     - trim (DAC step), noise
+     - documents only
 
 2. Review of the first transistor cut
 =====================================

@@ -19,7 +19,7 @@ current: ITH and the trim units return through a matched follower of their own (
   (1.2 pF,   IN   | NMOS-input folded |       | Gm-C    |    |    | RTH,    |
    60 pA)         | cascode, level    |  VBL  | triplets|<-+ |    | hyst.   |
                   | shift, Cf, Mf, Mr |------>+---------+  | |    +----^----+
-                  +--------^----------+                VS  | |         | ITH + code ITH/18
+                  +--------^----------+                VS  | |         | ITH + trim units
                            |                     +---------+-+-+       |
   IBIAS, IRF ---> bias (filtered mirrors, VBL,   | servo (VSH - VREF) |  trimdac <--- TRIM[4:0]
   SU, SUL, SB     VG3, VREF, VRTH) ------------> +--------------------+
@@ -36,7 +36,7 @@ threshold DAC, and SU, SUL and SB for its start-up sequencer.
 | IBIAS     | current in  | 1.0 uA at 27 C, PTAT, sunk by the channel                              |
 | IRF       | current in  | 1.2 nA at 27 C, rising as T squared, into the reset replica's drain   |
 | ITH       | current in  | global threshold current, 22.6 to 43.8 nA over the corners             |
-| TRIM[4:0] | digital in  | trim code, offset binary, 16 is mid-scale, step ITH/18                |
+| TRIM[4:0] | digital in  | trim code, offset binary, 16 is mid-scale, step 23.9 to 30.0 e-       |
 | SU        | digital in  | high for the first 120 us: IN tied to VBL, bias filters bypassed       |
 | SUL       | digital in  | high for the first 240 us: servo output held on VREF                   |
 | SB        | digital in  | low for the first 390 us: servo boosted to settle within start-up      |
@@ -53,9 +53,10 @@ extracted from its drawn layout and the other blocks are schematics. Power is he
 |------------------------------|------------------|--------------------------------------------------------|
 | 50 pulses at 200 kHz         | 50 counts        | 50 at all five corners                                 |
 | threshold of the counting rows | within 1 mV of half the amplitude | 0.08 mV worst (ff_hot)             |
-| ENC at 1 us peaking          | 140 e- rms       | 115.9 at tt, 133.4 worst (ff_hot), 133.3 at ff_hot and 1.32 V |
+| ENC at 1 us peaking, output noise over the gain of a 224 e- pulse | 140 e- rms | 115.9 at tt, 133.4 worst (ff_hot), 133.3 at ff_hot and 1.32 V |
 | peaking time                 | 0.85 to 1.15 us  | 0.907 (ff_hot) to 1.094 us (ss_cold), 0.893 us at ff_hot and 1.32 V |
-| gain at the shaper output    | 20 to 45 uV/e-   | 29.5 to 38.7 uV/e-, 34.0 at ff_hot and 1.32 V          |
+| gain at the shaper output, 8.047 keV photon | 20 to 45 uV/e- | 29.5 to 38.7 uV/e-, 34.0 at ff_hot and 1.32 V |
+| gain of a 224 e- pulse, which divides the ENC (noise bench, no row) | none | 31.1 to 42.7 uV/e-, 37.7 at ff_hot and 1.32 V |
 | peak at 200 kHz              | within 10 %      | 4.9 % worst (ss_cold)                                  |
 | CSA phase margin             | 55 deg or more   | 78.3 deg worst (ss_cold)                               |
 | shaper loop phase margin     | 55 deg or more   | 72.0 deg worst (ff_hot)                                |
@@ -73,6 +74,11 @@ extracted from its drawn layout and the other blocks are schematics. Power is he
 | ITH step of 10 %, THR - VSH 50 us later (own row) | 1 mV or less | 0.006 mV at tt, 0.003 mV at ss_cold  |
 | VSH against VREF at the operating point (own row) | 5 mV or less | 0.86 mV worst (ff_cold)      |
 | steady 200 kHz train, threshold over pulse height (own row, `make trains`) | 15 % or less | 23.6 to 32.4 %, not met (design review, N1) |
+
+The ENC is the rms output noise at VSH (`.noise`, 4.33 mV at tt) over the small-signal gain of a
+224 e pulse, a tenth of a photon, which the noise bench takes from a transient. The shaper compresses
+the full photon, so that gain is 6 to 11 % above the gain row's, and the output noise over the gain
+row's figure would read that much above the ENC.
 
 Every one of the 100 fixed-seed mismatch samples gives a value. The untrimmed threshold spread is 93.4
 to 100.8 e rms over the samples of each corner and the DAC step 23.9 to 30.0 e. Some operating points
