@@ -11,6 +11,8 @@ import sys
 import time
 from pathlib import Path
 
+import numpy as np
+
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import trimlib as lib
@@ -49,6 +51,11 @@ ITH_REFINE    = 3             # secant steps on the nominal THR, at most
 ITH_TOLERANCE = 0.1e-3        # THR against half the photon, V
 OP_CHECK      = 10e-6         # quiet transient from each operating point
 OP_DRIFT      = 50e-6         # movement allowed over it, V
+SEARCH_SEGMENT = 20e-6        # nominal ITH search: run on after an ITH step, a piece at a time
+SEARCH_PIECES = 10            # pieces after one step, at most
+SEARCH_WINDOW = 5e-6          # THR - baseline averaged over the end of the run
+SEARCH_GAP    = 10e-6         # and compared with the same average this much earlier
+SEARCH_DRIFT  = 5e-6          # movement allowed between the two, V
 
 # ngspice's own settings, then longer gmin and source stepping, then the initial
 # Newton iteration that the deck's noopiter skips. Options hold for the rest of the
@@ -86,17 +93,22 @@ class Bench(lib.SignoffRun):
         self.resolved = 0
         self.restarted = 0
         self.resets = 0
+        self.fallback = None
         self.draws = {}
 
 
 class Session:
     # One ngspice process on one header, driven through its pipe, so the kit is loaded
     # once and the next staircase can follow from the last one.
-    def __init__(self, bench, name, header, spacing, nodeset=None, ith=ITH_START, code=lib.CODE_MID):
+    def __init__(self, bench, name, header, spacing, nodeset=None, ith=ITH_START, code=lib.CODE_MID,
+                 stepped=False):
         self.bench = bench
         self.header = header
         self.spacing = spacing
         self.nodeset = nodeset
+        self.stepped = stepped
+        self.running = None
+        self.searches = 0
         self.paths = SOLVER_PATHS
         bench.sessions += 1
         self.name = f"trim_{bench.sessions:02d}_{name}"
@@ -148,8 +160,12 @@ class Session:
         if self.nodeset is not None:
             lines.append(f".include {self.nodeset}")
         lines += [f".param ith = {self.parameters[0]}", f".param trim = {self.parameters[1]}"]
+        lines.append(lib.staircase_source("VINJ", "injs", "0", LEAD, self.spacing, RISE, PULSES,
+                                          ["0"] * PULSES).rstrip())
+        if self.stepped:
+            # the nominal ITH search adds to ITH through it while a run goes on
+            lines.append("IADJ vdd ith dc 0")
         lines += [
-            lib.staircase_source("VINJ", "injs", "0", LEAD, self.spacing, RISE, PULSES, ["0"] * PULSES).rstrip(),
             ".options method=gear reltol=1e-4 trtol=1 noopiter rshunt=1e12",
             ".csparam cinj_deck = 'cinj'",
             ".save " + " ".join(VECTORS),
@@ -212,6 +228,7 @@ class Session:
             lines.append(f"alter @vdd[pwl] = [ 0 {self.bench.vdd} 1 {self.bench.vdd} ]")
         lines.append(lib.staircase_alter("vinj", volts, LEAD, self.spacing, RISE))
         self.parameters = None
+        self.running = None
         self.checked(lines)
         self.parameters, self.held = parameters, True
 
@@ -255,14 +272,16 @@ class Session:
         path.write_text(f"* operating point of {self.name}\n" + lib.nodeset_lines(values))
         return len(values)
 
-    def transient(self, label, ith, code, charges, steps, extra=None):
+    def transient(self, label, ith, code, charges, steps, extra=None, hold=0.0):
         # Pulse by pulse, the run pauses before the next pulse arrives and ends extra pulses
         # after the first that fired, because a firing pulse costs three quiet ones.
-        # Without extra, it runs to the end of the last pulse in one go.
+        # Without extra, it runs to the end of the last pulse in one go, and with a hold it
+        # pauses there, so that settled_above can run it on for hold more.
         times = lib.staircase(charges, LEAD, self.spacing)
         levels = lib.staircase_levels(charges, PULSES)
         stop = times[-1] + self.spacing
         pauses = [when + self.spacing - PAUSE_GUARD for when in times] if extra is not None else [stop]
+        end = stop + hold
         name = f"{self.name}_{label}"
         wave = self.bench.folder / f"{name}.txt"
         # the finer step after a stalled one, and another iteration path after an
@@ -277,7 +296,12 @@ class Session:
                 if options:
                     self.unsettled()
                     self.checked(list(options))
-                reached = self.pulses(pauses, step, stop, extra)
+                reached = self.pulses(pauses, step, end, extra)
+                written = self.checked([f"wrdata {wave.name} " + " ".join(VECTORS), f"print {CINJ_DEVICE}"])
+                if not wave.is_file():
+                    raise MeasureError("no waveform written")
+                data = lib.read_waveform(wave, VECTORS)
+                settled_lead(data)
                 break
             except MeasureError as error:
                 self.unsettled()
@@ -292,10 +316,6 @@ class Session:
                 raise MeasureError(f"{name}: {error}") from None
         self.bench.transients += 1
 
-        written = self.checked([f"wrdata {wave.name} " + " ".join(VECTORS), f"print {CINJ_DEVICE}"])
-        if not wave.is_file():
-            raise MeasureError(f"{name}: no waveform written")
-        data = lib.read_waveform(wave, VECTORS)
         cinj = lib.log_value(written, CINJ_DEVICE)
         data["cinj"] = cinj
         data["cinj_scale"] = cinj / self.cinj
@@ -306,9 +326,54 @@ class Session:
             raise MeasureError(f"{name}: Cinj is {cinj:.6e} F, {drawn:.6e} F in the first run of this header")
         if data["time"][-1] < pauses[reached - 1] * (1 - 1e-6):
             raise MeasureError(f"{name}: transient ended at {data['time'][-1]:.4g} s")
+        if hold > 0:
+            self.running = {"ith": ith, "now": float(data["time"][-1]), "end": end}
         return data, times[:reached] if extra is not None else times
 
+    def settled_above(self, ith, baseline):
+        # THR above the baseline at another ITH, with no operating point solved: the paused
+        # run goes on with IADJ making up the difference, a piece at a time, until the mean
+        # of THR over its end stands still against the same mean 10 us earlier. THR is taken
+        # against the quiet baseline before the photon, as at an operating point, because
+        # the photon's pull on the servo still holds VSH some 45 uV low. The deck is reset
+        # before any other run, which drops IADJ's alter.
+        if not self.stepped or self.running is None:
+            raise MeasureError(f"{self.deck.name}: no paused run to step ITH in")
+        running = self.running
+        self.parameters = None
+        self.searches += 1
+        label = f"{self.name}_search_{self.searches}"
+        wave = self.bench.folder / f"{label}.txt"
+        self.checked([f"alter @iadj[dc] = {ith - running['ith']:.6e}"])
+        stepped = running["now"]
+        for piece in range(1, SEARCH_PIECES + 1):
+            until = stepped + piece * SEARCH_SEGMENT
+            if until > running["end"]:
+                raise MeasureError(f"{label}: the run ends at {running['end'] * 1e6:.0f} us")
+            wave.unlink(missing_ok=True)
+            self.checked(["delete all", f"stop when time > {until:.6e}", "resume",
+                          f"wrdata {wave.name} " + " ".join(VECTORS)])
+            if not wave.is_file():
+                raise MeasureError(f"{label}: no waveform written")
+            data = lib.read_waveform(wave, VECTORS)
+            now = float(data["time"][-1])
+            if now < until * (1 - 1e-6):
+                raise MeasureError(f"{label}: transient ended at {now:.4g} s")
+            _, out = lib.window(data["time"], data["v(out)"], stepped, now)
+            if out.max() > 0.1 * self.bench.vdd:
+                raise MeasureError(f"{label}: OUT rose after the ITH step")
+            quiet = np.full_like(data["time"], baseline)
+            value, settled = lib.settled_difference(data["time"], data["v(xdut.thr)"], quiet,
+                                                    now, SEARCH_WINDOW, SEARCH_GAP, SEARCH_DRIFT)
+            if settled:
+                running["now"] = now
+                return value
+        raise MeasureError(f"{label}: THR still moved more than {SEARCH_DRIFT * 1e6:.0f} uV in "
+                           f"{SEARCH_GAP * 1e6:.0f} us, {SEARCH_PIECES * SEARCH_SEGMENT * 1e6:.0f} us "
+                           f"after the ITH step to {ith * 1e9:.3f} nA")
+
     def pulses(self, pauses, step, stop, extra):
+        # stop is the run's end, beyond the last pause where a hold goes on
         fired = None
         start = f"tran {PRINT_STEP:.3e} {stop:.6e} 0 {step:.3e}"
         for index, pause in enumerate(pauses):
@@ -400,6 +465,21 @@ class Route:
 # ==============================================================================
 #  Measurements
 # ==============================================================================
+
+def settled_lead(data):
+    # Each run solves its own operating point, and after a reset the deck's own options hold
+    # again, so a point that an operating-point check reached on another solver path can come
+    # out false here. A false one that the servo leaves slowly passes the staircase's drift
+    # limit (a tt sample's VSH moved 0.23 mV over its lead, and its threshold read 52 e high),
+    # so the lead is held to the operating-point check's rate and a moving one is unsolved.
+    early = lib.mean_over(data["time"], data["v(xdut.vsh)"], LEAD - SETTLE_CHECK - BASELINE_TIME,
+                          LEAD - SETTLE_CHECK)
+    late = lib.mean_over(data["time"], data["v(xdut.vsh)"], LEAD - BASELINE_TIME, LEAD)
+    limit = OP_DRIFT * SETTLE_CHECK / OP_CHECK
+    if abs(late - early) > limit:
+        raise MeasureError(f"operating point is not settled: baseline moved {abs(late - early) * 1e3:.3f} mV "
+                           f"in the {SETTLE_CHECK * 1e6:.0f} us of the lead")
+
 
 def quiet_state(data, first, vdd, out_low=True):
     # baseline and THR before the first pulse, with the baseline settled
@@ -538,10 +618,10 @@ def above(state):
     return state["thr"] - state["baseline"]
 
 
-def nominal_photon(session):
+def nominal_photon(session, hold=0.0):
     # isolated photon on the nominal channel sets the pulse spacing, the gain and the THR target
     vdd = session.bench.vdd
-    data, times = session.transient("photon", ITH_START, lib.CODE_MID, [PHOTON_E], PHOTON_STEPS)
+    data, times = session.transient("photon", ITH_START, lib.CODE_MID, [PHOTON_E], PHOTON_STEPS, hold=hold)
     stop = times[0] + TAIL_RUN
     state = quiet_state(data, LEAD, vdd, out_low=False)
     _, pulse = lib.window(data["time"], data["v(xdut.vsh)"], LEAD, stop)
@@ -557,47 +637,65 @@ def nominal_photon(session):
             "charge": charge, "spacing": spacing, "gain": amplitude / charge, "quiet": state}
 
 
-def global_ith(session, photon, points):
+def global_ith(measure, photon, points):
     # THR - baseline is affine in ITH, so a second point gives the current. The first of
-    # the points is the photon run's quiet state at ITH_START. Each point measured joins
-    # the list, so that a search that another deck takes over goes on from them.
+    # the points is the photon run's quiet state at ITH_START. measure gives THR - baseline
+    # at an ITH. Each point measured joins the list, so that a search that another deck
+    # takes over goes on from them.
     target = photon["target_thr"]
     if len(points) == 1:
         first, above_first = points[0]
         other = first * lib.probe_ratio(above_first, target)
-        points.append((other, above(session.operating_point(other, lib.CODE_MID))))
+        points.append((other, measure(other)))
     ith = lib.solve_ith(*points[-2], *points[-1], target)
 
     # the DAC leaves its linear range near the rail, so refine on the two latest points
     for _ in range(ITH_REFINE):
-        check = session.operating_point(ith, lib.CODE_MID)
-        if abs(above(check) - target) <= ITH_TOLERANCE:
+        check = measure(ith)
+        if abs(check - target) <= ITH_TOLERANCE:
             break
-        points.append((ith, above(check)))
+        points.append((ith, check))
         ith = lib.solve_ith(*points[-2], *points[-1], target)
     else:
-        raise MeasureError(f"THR is still {(above(check) - target) * 1e3:.2f} mV from half the photon "
+        raise MeasureError(f"THR is still {(check - target) * 1e3:.2f} mV from half the photon "
                            f"above the baseline after {ITH_REFINE} refinements of ITH")
     return ith
+
+
+def at_operating_point(session):
+    return lambda ith: above(session.operating_point(ith, lib.CODE_MID))
 
 
 # ==============================================================================
 #  Trim
 # ==============================================================================
 
+SEARCH_HOLD = (ITH_REFINE + 2) * SEARCH_PIECES * SEARCH_SEGMENT
+
+
 def nominal_ith(bench, sessions):
-    # Where an operating point at a new ITH is not reached, the search goes on from the
-    # points it has, on a deck that starts from the nominal channel's own operating point
-    # at ITH_START. The plain deck skips the other solver paths, which cost more than the
-    # second deck. The deck that reached ITH stays open for the sample's nodeset.
+    # The photon run pauses at its end, and the search steps ITH in it (settled_above), so
+    # that it solves no operating point at a new ITH: on the nominal channel these took 2.5
+    # to 14 s, and at tt and ss_cold the plain deck's fell on a false state.
+    # Where the stepped run fails, the search goes on from the points it has at operating
+    # points, and where one at a new ITH is not reached, on a deck that starts from the
+    # nominal channel's own operating point at ITH_START. The plain deck skips the other
+    # solver paths, which cost more than the second deck.
     start = bench.folder / "trim_start_nodeset.inc"
     with contextlib.ExitStack() as plain:
-        nominal = plain.enter_context(Session(bench, "nominal", bench.nominal, TAIL_RUN))
-        photon = nominal_photon(nominal)
+        nominal = plain.enter_context(Session(bench, "nominal", bench.nominal, TAIL_RUN, stepped=True))
+        photon = nominal_photon(nominal, SEARCH_HOLD)
         points = [(ITH_START, above(photon["quiet"]))]
         nominal.paths = SOLVER_PATHS[:1]
         try:
-            ith = global_ith(nominal, photon, points)
+            ith = global_ith(lambda value: nominal.settled_above(value, photon["baseline"]), photon, points)
+            sessions.enter_context(plain.pop_all())
+            return ith, photon, NominalPoint(bench, nominal, start, sessions)
+        except MeasureError as error:
+            bench.fallback = str(error)
+            del points[1:]
+        try:
+            ith = global_ith(at_operating_point(nominal), photon, points)
             sessions.enter_context(plain.pop_all())
             return ith, photon, nominal
         except MeasureError as error:
@@ -605,7 +703,32 @@ def nominal_ith(bench, sessions):
                 raise
         nominal.write_nodeset(ITH_START, lib.CODE_MID, start)
     nominal = sessions.enter_context(Session(bench, "nominal_nodeset", bench.nominal, TAIL_RUN, start))
-    return global_ith(nominal, photon, points), photon, nominal
+    return global_ith(at_operating_point(nominal), photon, points), photon, nominal
+
+
+class NominalPoint:
+    # The nominal channel's operating point at the global ITH, for a sample that no deck of
+    # its own solves. The stepped search solved none, so it is solved here, with its quiet
+    # check: on the nominal deck, or where that one is not reached, on a deck that starts
+    # from the nominal point at ITH_START, as the search on operating points does.
+    def __init__(self, bench, session, start, sessions):
+        self.bench = bench
+        self.session = session
+        self.start = start
+        self.sessions = sessions
+
+    def write_nodeset(self, ith, code, path):
+        try:
+            self.session.operating_point(ith, code)
+            return self.session.write_nodeset(ith, code, path)
+        except MeasureError as error:
+            if not lib.unsolved(str(error)):
+                raise
+        self.session.write_nodeset(ITH_START, lib.CODE_MID, self.start)
+        other = self.sessions.enter_context(Session(self.bench, "nominal_nodeset", self.bench.nominal,
+                                                    TAIL_RUN, self.start))
+        other.operating_point(ith, code)
+        return other.write_nodeset(ith, code, path)
 
 
 def main():
@@ -662,6 +785,9 @@ def main():
     print(f"trim: {bench.restarted} runs of the sample restarted from {nodeset}, peaking time "
           f"{state['tpeak'] * 1e6:.4f} us on a pulse of {state['tpeak_charge']:.0f} e below the threshold",
           file=sys.stderr)
+    search = ("in the photon run, stepped" if bench.fallback is None
+              else f"at operating points, because the stepped run failed: {bench.fallback}")
+    print(f"trim: nominal ITH search {search}", file=sys.stderr)
 
 
 if __name__ == "__main__":

@@ -216,6 +216,14 @@ def mean_over(time, signal, start, stop):
     return float(np.trapezoid(part, part_time) / (part_time[-1] - part_time[0]))
 
 
+def settled_difference(time, upper, lower, end, window, gap, limit):
+    # mean of upper - lower over the window that ends at end, and whether the same mean
+    # gap earlier lies within limit of it
+    late = mean_over(time, upper - lower, end - window, end)
+    early = mean_over(time, upper - lower, end - gap - window, end - gap)
+    return late, abs(late - early) <= limit
+
+
 def rising_edges(time, signal, level):
     above = signal > level
     crossings = np.nonzero(~above[:-1] & above[1:])[0]

@@ -292,6 +292,29 @@ def test_tail_settled_finds_the_last_excursion():
         lib.tail_settled(time_axis, 0.45 + 1e-3 * x / 60, 0.45, 0.0, 0.1e-3)
 
 
+def test_settled_difference_waits_for_an_exponential_step():
+    # THR 10 mV above its final 40 mV over a 0.45 V baseline, falling with 5 us
+    time_axis = np.linspace(0.0, 200e-6, 4001)
+    thr = 0.49 + 10e-3 * np.exp(-time_axis / 5e-6)
+    vsh = np.full_like(time_axis, 0.45)
+    value, settled = lib.settled_difference(time_axis, thr, vsh, 150e-6, 5e-6, 10e-6, 5e-6)
+    assert settled and value == pytest.approx(0.04, abs=1e-7)
+    # at 40 us the mean over its last 5 us stands 5.8 uV above the final value, 37 uV below the one 10 us earlier
+    value, settled = lib.settled_difference(time_axis, thr, vsh, 40e-6, 5e-6, 10e-6, 5e-6)
+    assert not settled and value > 0.04
+    value, settled = lib.settled_difference(time_axis, vsh, thr, 150e-6, 5e-6, 10e-6, 5e-6)
+    assert settled and value == pytest.approx(-0.04, abs=1e-7)
+
+
+def test_settled_difference_outside_the_waveform_fails():
+    time_axis = np.linspace(0.0, 20e-6, 401)
+    flat = np.full_like(time_axis, 0.45)
+    with pytest.raises(MeasureError):
+        lib.settled_difference(time_axis, flat, flat, 30e-6, 5e-6, 10e-6, 5e-6)
+    with pytest.raises(MeasureError):
+        lib.settled_difference(time_axis, flat, flat, 12e-6, 5e-6, 10e-6, 5e-6)
+
+
 def test_coarse_and_fine_charges():
     coarse = lib.coarse_charges(-200.0, 1000.0, 100.0)
     assert coarse[0] == pytest.approx(100.0)
@@ -731,6 +754,7 @@ from pathlib import Path
 import numpy as np
 
 GAIN, BASELINE, VREF, RTH, UNITS, TAU, RISE = 30e-6, 0.45, 0.40, 150e3, 70, 1e-6, 10e-9
+TAU_THR = 5e-6
 deck = Path(sys.argv[-1]).read_text()
 header = Path(re.search(r"^\.include (\S+)", deck, re.M).group(1)).read_text()
 sample = "_mismatch" in header
@@ -750,6 +774,7 @@ held = corners(block)
 source, powered = held, False
 wave, pause, now = None, None, None
 option_seen = False
+adjusted = False
 commands = open("fake_commands.txt", "a")
 
 def threshold():
@@ -793,6 +818,15 @@ for line in sys.stdin:
         source = corners(words[words.index("[") + 1:-1])
     elif words[0] == "alter" and words[1] == "@vdd[pwl]":
         powered = True
+    elif words[0] == "alter" and words[1] == "@iadj[dc]":
+        # THR moves to the stepped ITH's level with TAU_THR from the paused instant
+        adjusted = True
+        params["ith"] += float(words[3])
+        final = threshold()
+        params["ith"] -= float(words[3])
+        later = wave["time"] > now
+        start = float(np.interp(now, wave["time"], wave["v(xdut.thr)"]))
+        wave["v(xdut.thr)"][later] = final + (start - final) * np.exp(-(wave["time"][later] - now) / TAU_THR)
     elif words[0] == "print" and words[1] == "cinj_deck":
         print(f"cinj_deck = {CINJ:.17e}", flush=True)
     elif words[0] == "alterparam":
@@ -803,6 +837,7 @@ for line in sys.stdin:
         wave = None
         source, powered = held, False
         option_seen = False
+        adjusted = False
     elif words[0] == "option":
         option_seen = True
     elif words[0] == "delete":
@@ -828,6 +863,9 @@ for line in sys.stdin:
         now = stop if pause is None else wave["time"][np.argmax(wave["time"] > pause)]
         print("cinj_deck = 1.0e-14", flush=True)
     elif words[0] == "resume":
+        if adjusted and SEARCH_STALL:
+            print("doAnalyses: TRAN:  Timestep too small; time = 1e-04", flush=True)
+            continue
         now = wave["time"][-1] if pause is None else wave["time"][np.argmax(wave["time"] > pause)]
     elif words[0] == "print" and words[1] == "all":
         thr = threshold()
@@ -860,8 +898,9 @@ for line in sys.stdin:
 """
 
 
-def behavioural_channel(stall="False", unsolved="False", moved="0.0"):
+def behavioural_channel(stall="False", unsolved="False", moved="0.0", search_stall="False"):
     channel = FAKE_CHANNEL.replace("if STALL:", f"if {stall}:").replace("if UNSOLVED:", f"if {unsolved}:")
+    channel = channel.replace("and SEARCH_STALL:", f"and ({search_stall}):")
     return channel.replace("MOVED if", f"({moved}) if")
 
 
@@ -1082,7 +1121,9 @@ NOMINAL_UNSOLVED = 'not sample and abs(params["ith"] - 40e-9) > 1e-12 and "trim_
 
 
 def test_an_unsolved_nominal_search_starts_from_its_first_operating_point(fake_bench, capsys):
-    figures, _ = run_command(fake_bench, capsys, behavioural_channel(unsolved=NOMINAL_UNSOLVED))
+    figures, err = run_command(fake_bench, capsys, behavioural_channel(unsolved=NOMINAL_UNSOLVED,
+                                                                       search_stall="True"))
+    assert "nominal ITH search at operating points, because the stepped run failed" in err
     ith = (0.5 * 2235 * 30e-6 + 0.05) / (150e3 * (1 + 16 / 70))
     assert figures["ith_na"] == pytest.approx(ith * 1e9, rel=1e-3)
     lines = (fake_bench / "trim_start_nodeset.inc").read_text().splitlines()
@@ -1103,9 +1144,49 @@ def record_operating_points(monkeypatch):
     return points
 
 
-def test_the_nominal_search_starts_from_the_photon_run(fake_bench, capsys, monkeypatch):
+def record_stepped_points(monkeypatch):
+    points = []
+    original = trim.Session.settled_above
+
+    def recorded(session, ith, baseline):
+        points.append((session.name, round(ith * 1e12)))
+        return original(session, ith, baseline)
+
+    monkeypatch.setattr(trim.Session, "settled_above", recorded)
+    return points
+
+
+def test_the_nominal_search_steps_ith_in_the_photon_run(fake_bench, capsys, monkeypatch):
+    stepped = record_stepped_points(monkeypatch)
     points = record_operating_points(monkeypatch)
-    run_command(fake_bench, capsys, behavioural_channel())
+    figures, err = run_command(fake_bench, capsys, behavioural_channel())
+    nominal = [ith for name, ith in stepped if name == "trim_01_nominal"]
+    assert len(nominal) >= 2 and 40000 not in nominal
+    assert nominal[0] in (32000, 50000)
+    assert not [ith for name, ith in points if name == "trim_01_nominal"]
+    assert "nominal ITH search in the photon run, stepped" in err
+    ith = (0.5 * 2235 * 30e-6 + 0.05) / (150e3 * (1 + 16 / 70))
+    assert figures["ith_na"] == pytest.approx(ith * 1e9, rel=1e-3)
+    deck = (fake_bench / "trim_01_nominal.sp").read_text()
+    assert "IADJ vdd ith dc 0" in deck
+    assert "IADJ" not in (fake_bench / "trim_02_sample.sp").read_text()
+
+
+def test_the_stepped_search_takes_thr_against_the_quiet_baseline(fake_bench, capsys):
+    # every pulse leaves VSH 80 uV low, as the servo's pull does, which THR - VSH in the
+    # stepped run would take for 0.24 % of ITH
+    pulled = behavioural_channel().replace("vsh[after] += GAIN * charge * x * np.exp(1 - x)",
+                                           "vsh[after] += GAIN * charge * x * np.exp(1 - x) - 8e-5")
+    assert pulled.count("- 8e-5") == 1
+    figures, err = run_command(fake_bench, capsys, pulled)
+    assert "nominal ITH search in the photon run, stepped" in err
+    ith = (0.5 * 2235 * 30e-6 + 0.05) / (150e3 * (1 + 16 / 70))
+    assert figures["ith_na"] == pytest.approx(ith * 1e9, rel=1e-3)
+
+
+def test_the_nominal_search_on_operating_points_starts_from_the_photon_run(fake_bench, capsys, monkeypatch):
+    points = record_operating_points(monkeypatch)
+    run_command(fake_bench, capsys, behavioural_channel(search_stall="True"))
     nominal = [ith for name, ith in points if name == "trim_01_nominal"]
     assert nominal and 40000 not in nominal
     assert nominal[0] in (32000, 50000)
@@ -1113,7 +1194,7 @@ def test_the_nominal_search_starts_from_the_photon_run(fake_bench, capsys, monke
 
 def test_a_nominal_search_taken_over_keeps_its_points(fake_bench, capsys, monkeypatch):
     points = record_operating_points(monkeypatch)
-    run_command(fake_bench, capsys, behavioural_channel(unsolved=NOMINAL_UNSOLVED))
+    run_command(fake_bench, capsys, behavioural_channel(unsolved=NOMINAL_UNSOLVED, search_stall="True"))
     plain = [ith for name, ith in points if name == "trim_01_nominal"]
     taken = [ith for name, ith in points if name == "trim_02_nominal_nodeset"]
     assert len(plain) == 1 and plain[0] in (32000, 50000)
@@ -1131,7 +1212,7 @@ def test_unsolved_names_a_false_operating_point():
 
 
 def test_a_false_nominal_point_is_taken_over_by_the_nodeset_deck(fake_bench, capsys):
-    figures, _ = run_command(fake_bench, capsys, behavioural_channel(moved=NOMINAL_FALSE))
+    figures, _ = run_command(fake_bench, capsys, behavioural_channel(moved=NOMINAL_FALSE, search_stall="True"))
     ith = (0.5 * 2235 * 30e-6 + 0.05) / (150e3 * (1 + 16 / 70))
     assert figures["ith_na"] == pytest.approx(ith * 1e9, rel=1e-3)
     assert (fake_bench / "trim_02_nominal_nodeset.sp").is_file()
@@ -1144,9 +1225,90 @@ def test_a_false_sample_point_is_taken_over_by_the_other_deck(fake_bench, capsys
     assert "trim: 0 runs of the sample restarted" not in err and " 0 on another solver path" not in err
 
 
+def test_a_stepped_search_that_never_settles_goes_on_at_operating_points(fake_bench, capsys, monkeypatch):
+    points = record_operating_points(monkeypatch)
+    slow = behavioural_channel().replace("TAU_THR = 5e-6", "TAU_THR = 1e-3")
+    assert slow.count("TAU_THR = 1e-3") == 1
+    figures, err = run_command(fake_bench, capsys, slow)
+    assert "because the stepped run failed: trim_01_nominal_search_1: THR still moved" in err
+    nominal = [ith for name, ith in points if name == "trim_01_nominal"]
+    assert nominal[0] in (32000, 50000)
+    ith = (0.5 * 2235 * 30e-6 + 0.05) / (150e3 * (1 + 16 / 70))
+    assert figures["ith_na"] == pytest.approx(ith * 1e9, rel=1e-3)
+
+
+def test_a_stepped_search_fails_where_out_rises(fake_bench, capsys):
+    # the fake fires OUT at every ITH step, so the stepped run fails and operating points take over
+    rising = behavioural_channel().replace(
+        "        later = wave[\"time\"] > now\n",
+        "        later = wave[\"time\"] > now\n        wave[\"v(out)\"][later] = 1.2\n")
+    assert rising.count("wave[\"v(out)\"][later] = 1.2") == 1
+    figures, err = run_command(fake_bench, capsys, rising)
+    assert "OUT rose after the ITH step" in err and "ith_na" in figures
+
+
+def test_a_sample_from_the_nominal_point_after_a_stepped_search(fake_bench, capsys):
+    # the nominal deck solves no point at the stepped ITH, so the nominal point is solved on
+    # a deck from the nominal point at ITH_START before the sample's second deck starts from it
+    unsolved = ('(sample and not nodeset) or (not sample and abs(params["ith"] - 40e-9) > 1e-12 '
+                'and "trim_start_nodeset.inc" not in deck)')
+    figures, err = run_command(fake_bench, capsys, behavioural_channel(unsolved=unsolved))
+    assert "nominal ITH search in the photon run, stepped" in err
+    assert "nodeset of 4 node voltages of the nominal operating point" in err and "ith_na" in figures
+    assert "trim_start_nodeset.inc" in (fake_bench / "trim_03_nominal_nodeset.sp").read_text()
+    assert "trim_nodeset.inc" in (fake_bench / "trim_04_sample_nodeset.sp").read_text()
+    ith = (0.5 * 2235 * 30e-6 + 0.05) / (150e3 * (1 + 16 / 70))
+    assert figures["ith_na"] == pytest.approx(ith * 1e9, rel=1e-3)
+
+
+def kicked_channel(condition):
+    # VSH starts 2 mV low and comes back with 200 us where condition holds, as after a false
+    # operating point that the servo leaves slowly
+    kicked = behavioural_channel().replace(
+        "    vsh = np.full_like(time, BASELINE)\n",
+        f"    vsh = np.full_like(time, BASELINE)\n    if {condition}:\n"
+        "        vsh -= 2e-3 * np.exp(-time / 200e-6)\n")
+    assert kicked.count("np.exp(-time / 200e-6)") == 1
+    return kicked
+
+
+def test_a_false_point_in_a_staircase_takes_another_solver_path(fake_bench, capsys):
+    # the fake trims to code 10, past code 8 where the DAC step is taken, and its plain
+    # deck's own options leave a moving state at code 10 only
+    figures, err = run_command(fake_bench, capsys,
+                               kicked_channel('sample and params["trim"] == 10 and not option_seen'))
+    assert figures["code"] == 10
+    assert " 0 on another solver path" not in err
+    untrimmed = figures["target_e"] + 200
+    step = 150e3 * figures["ith_na"] * 1e-9 / 70 / 30e-6
+    assert figures["thr_trimmed_e"] == pytest.approx(untrimmed + (10 - 16) * step, abs=trim.FINE_E)
+
+
+def test_a_false_point_on_every_solver_path_fails(fake_bench):
+    (fake_bench.parent / "bin" / "ngspice").write_text(kicked_channel('sample and params["trim"] == 10'))
+    with pytest.raises(MeasureError, match="operating point is not settled: baseline moved"):
+        trim.main()
+
+
+def test_settled_lead_holds_the_operating_point_checks_rate():
+    time_axis = np.linspace(0.0, 40e-6, 801)
+    flat = {"time": time_axis, "v(xdut.vsh)": np.full_like(time_axis, 0.45)}
+    trim.settled_lead(flat)
+    # 90 uV over the 20 us between the windows passes, 110 uV fails, either way
+    for slope, passes in ((4.5, True), (-4.5, True), (5.5, False), (-5.5, False)):
+        moving = {"time": time_axis, "v(xdut.vsh)": 0.45 + slope * time_axis}
+        if passes:
+            trim.settled_lead(moving)
+        else:
+            with pytest.raises(MeasureError, match="not settled"):
+                trim.settled_lead(moving)
+    with pytest.raises(MeasureError):
+        trim.settled_lead({"time": time_axis[:200], "v(xdut.vsh)": np.full(200, 0.45)})
+
+
 def test_a_nominal_search_that_neither_deck_solves_fails(fake_bench):
     unsolved = 'not sample and abs(params["ith"] - 40e-9) > 1e-12'
-    (fake_bench.parent / "bin" / "ngspice").write_text(behavioural_channel(unsolved=unsolved))
+    (fake_bench.parent / "bin" / "ngspice").write_text(behavioural_channel(unsolved=unsolved, search_stall="True"))
     with pytest.raises(MeasureError, match="source stepping failed"):
         trim.main()
     assert (fake_bench / "trim_02_nominal_nodeset.sp").is_file()
