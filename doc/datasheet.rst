@@ -119,7 +119,7 @@ Corner     Samples  Untrimmed    Untrimmed      After trim      DAC step        
 tt         20       93.4 e       3.48 LSB       9.2 e           25.5 to 28.5 e  0.957 to 1.029 us
 ss_cold    20       98.3 e       3.50 LSB       12.0 e          26.5 to 30.0 e  1.064 to 1.165 us
 ss_hot     20       94.2 e       3.44 LSB       9.8 e           26.2 to 28.8 e  1.032 to 1.104 us
-ff_cold    20       93.1 e       3.58 LSB       8.5 e           24.6 to 27.9 e  0.915 to 0.997 us
+ff_cold    20       93.0 e       3.58 LSB       8.7 e           24.5 to 27.9 e  0.915 to 0.997 us
 ff_hot     20       91.0 e       3.64 LSB       9.3 e           23.9 to 26.3 e  0.910 to 0.977 us
 =========  =======  ===========  =============  ==============  ==============  =================
 

@@ -62,7 +62,7 @@ extracted from its drawn layout and the other blocks are schematics. Power is he
 | shaper loop phase margin     | 55 deg or more   | 72.0 deg worst (ff_hot)                                |
 | other loops (replica, hold, servo) | 55 deg or more | 85.0 deg worst (ff_cold)                          |
 | start-up, against the operating point | 500 us or less | 300 to 391 us (ss_cold)                       |
-| dispersion after trim        | 20 e- rms        | 8.7 (ff_cold) to 12.3 e- (ss_cold), 20 samples a corner |
+| dispersion after trim        | 20 e- rms        | 8.9 (ff_cold) to 12.3 e- (ss_cold), 20 samples a corner |
 | untrimmed sigma / DAC step   | 5 LSB or less    | 2.82 to 3.25 LSB                                       |
 | power at tt                  | 60 uW            | 29.7 uW                                                |
 | model peak against the transistors | within 5 % | 0.11 to 1.78 % (ff_hot)                               |
@@ -81,14 +81,14 @@ the full photon, so that gain is 6 to 11 % above the gain row's, and the output 
 row's figure would read that much above the ENC.
 
 Every one of the 100 fixed-seed mismatch samples gives a value. The untrimmed threshold spread is 93.4
-to 100.8 e rms over the samples of each corner and the DAC step 23.9 to 30.0 e. Some operating points
+to 100.9 e rms over the samples of each corner and the DAC step 23.9 to 30.0 e. Some operating points
 are reached only on a second deck that starts from a nodeset of a reached point (design notes, sections
 9.9 and 10.3).
 
 The peaking time under mismatch is printed by the trim bench on a pulse of about 1100 e just below the
 threshold (stretch row peaking_samples, which gates nothing). Its sigma over the 20 samples is 0.018 to
 0.025 us, and the samples span 0.910 to 1.165 us over the five corners. The stretch goals are not met:
-the ENC is 115.9 e at tt against 90 e, and the dispersion after trim is 8.7 to 12.3 e against 8 e.
+the ENC is 115.9 e at tt against 90 e, and the dispersion after trim is 8.9 to 12.3 e against 8 e.
 
 Outside CI, `make startup_samples` gives 20 of 20 mismatch samples within 500 us at ss_cold (390.6 to
 391.1 us) and at ff_hot (253.6 to 390.7 us), and `make crossings` meets every row at seven crossings of
@@ -189,21 +189,23 @@ had not returned within 1 mV by the end of the run (design notes, section 7.3).
 ## CI cost
 
 A clean clone's `time bash .ci/run` with an empty HOME on the 8-core development machine took
-21.3 minutes of wall time and 144.9 core-minutes (143.4 user, 1.5 sys) in the CI run of commit d3286f6,
+21.8 minutes of wall time and 146.4 core-minutes (144.7 user, 1.7 sys) in the CI run of commit 7af63eb,
 with the model, calsearch, logic and flow benches and six planted faults. That is within the project's
-budget of 150 core-minutes, with little margin. On a 2-core machine it is about 73 minutes, within the
-120-minute limit of CI. The trim bench takes most of it, 110 core-minutes: 41 (ff_hot) to 93 (ss_cold)
-core-seconds a sample on average over the five corners. The calsearch bench takes 67 to 69
+budget of 150 core-minutes. On a 2-core machine it is about 74 minutes, within the 120-minute limit of
+CI. The trim bench takes most of it, 109 core-minutes: 55 (ff_hot) to 78 (ff_cold) core-seconds a
+sample on average over the five corners, of which the nominal channel's own photon and ITH search take
+12.5 to 16 (design notes, section 10.4). The calsearch bench takes 91 to 93
 core-seconds a corner at three corners, and the reset test at the shipped calibration spacing about 27
-core-seconds, run twice with the trim-search fault; together they add about 5 core-minutes.
+core-seconds, run twice with the trim-search fault.
 
-The same work does not always take the same core time. Two runs before it, of commits a867903 and
-59aad46, whose benches differ from this one only in how the calsearch bench reads its peaks, gave the
-same values in every row and took 135.6 core-minutes (trim bench 101) and 162.6 core-minutes (trim
-bench 124), the second over the budget. In that run every bench took more core time for the same work
-(the calsearch bench 92 to 97 core-seconds a corner, the model bench up to 34 against 22 to 27), so the
-machine ran slower; the cause was not traced. Between the other two runs the trim bench alone moved by
-9 core-minutes.
+The same work does not always take the same core time, so the calsearch bench, whose work does not
+change between these runs, serves as a measure of the machine's speed. It took 274 core-seconds in all
+in this run, 204 in the run of commit d3286f6 (144.9 core-minutes, trim bench 110) and 259 in the run
+of commit cba8d88, which took 158.0 core-minutes (trim bench 118), over the budget, with the same
+transients and resets in every trim sample as d3286f6. The cause of the machine's slower runs was not
+traced. Commit 7af63eb cut the nominal channel's share of a trim sample from 27 core-seconds at tt and
+36 to 40 at ss_cold to 12.5 to 16 at the five corners (design notes, section 10.4). On the machine of
+this run the margin under 150 is 3.6 core-minutes.
 
 ## Use
 
@@ -245,7 +247,8 @@ to move it by about 0.2 %; this was not measured separately. Where an operating 
 reached, a bench measures its row by another route: the noise deck solves its operating point without
 `noopiter`, the ITH-step deck takes the final value from a settled 4 ms run, and the trim bench starts
 a sample or the nominal search from a nodeset of an operating point that was reached (design notes,
-sections 9.4 and 9.9).
+sections 9.4 and 9.9). The trim bench's nominal ITH search solves no operating point at a new ITH: it
+steps ITH in the paused photon run (design notes, section 10.4).
 
 ## Layout of the tree
 
