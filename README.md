@@ -205,7 +205,9 @@ of commit cba8d88, which took 158.0 core-minutes (trim bench 118), over the budg
 transients and resets in every trim sample as d3286f6. The cause of the machine's slower runs was not
 traced. Commit 7af63eb cut the nominal channel's share of a trim sample from 27 core-seconds at tt and
 36 to 40 at ss_cold to 12.5 to 16 at the five corners (design notes, section 10.4). On the machine of
-this run the margin under 150 is 3.6 core-minutes.
+this run the margin under 150 is 3.6 core-minutes. The CI run of commit f3cdf5f, which changes only
+documents, gave the same value in every row and took 20.2 minutes and 132.8 core-minutes (131.3 user,
+1.5 sys), trim bench 97, with the calsearch bench at 198 core-seconds.
 
 ## Use
 
