@@ -466,15 +466,21 @@ class Route:
 #  Measurements
 # ==============================================================================
 
+def lead_baselines(data, first):
+    # baseline over the last BASELINE_TIME before first, and over the same span SETTLE_CHECK earlier
+    late = lib.mean_over(data["time"], data["v(xdut.vsh)"], first - BASELINE_TIME, first)
+    early = lib.mean_over(data["time"], data["v(xdut.vsh)"], first - SETTLE_CHECK - BASELINE_TIME,
+                          first - SETTLE_CHECK)
+    return late, early
+
+
 def settled_lead(data):
     # Each run solves its own operating point, and after a reset the deck's own options hold
     # again, so a point that an operating-point check reached on another solver path can come
     # out false here. A false one that the servo leaves slowly passes the staircase's drift
     # limit (a tt sample's VSH moved 0.23 mV over its lead, and its threshold read 52 e high),
     # so the lead is held to the operating-point check's rate and a moving one is unsolved.
-    early = lib.mean_over(data["time"], data["v(xdut.vsh)"], LEAD - SETTLE_CHECK - BASELINE_TIME,
-                          LEAD - SETTLE_CHECK)
-    late = lib.mean_over(data["time"], data["v(xdut.vsh)"], LEAD - BASELINE_TIME, LEAD)
+    late, early = lead_baselines(data, LEAD)
     limit = OP_DRIFT * SETTLE_CHECK / OP_CHECK
     if abs(late - early) > limit:
         raise MeasureError(f"operating point is not settled: baseline moved {abs(late - early) * 1e3:.3f} mV "
@@ -487,9 +493,7 @@ def quiet_state(data, first, vdd, out_low=True):
     _, out = lib.window(time_axis, data["v(out)"], first - SETTLE_CHECK, first)
     if out_low and out.max() > 0.1 * vdd:
         raise MeasureError(f"OUT is not low in the {SETTLE_CHECK * 1e6:.0f} us before the first pulse")
-    baseline = lib.mean_over(time_axis, data["v(xdut.vsh)"], first - BASELINE_TIME, first)
-    earlier = lib.mean_over(time_axis, data["v(xdut.vsh)"], first - SETTLE_CHECK - BASELINE_TIME,
-                            first - SETTLE_CHECK)
+    baseline, earlier = lead_baselines(data, first)
     if abs(baseline - earlier) > DRIFT_LIMIT:
         raise MeasureError(f"baseline moved {abs(baseline - earlier) * 1e3:.2f} mV in the "
                            f"{SETTLE_CHECK * 1e6:.0f} us before the first pulse")

@@ -1132,33 +1132,22 @@ def test_an_unsolved_nominal_search_starts_from_its_first_operating_point(fake_b
     assert "trim_start_nodeset.inc" not in (fake_bench / "trim_01_nominal.sp").read_text()
 
 
-def record_operating_points(monkeypatch):
+def record_points(monkeypatch, method):
+    # every ITH that a Session method is asked at, with the session's name
     points = []
-    original = trim.Session.operating_point
+    original = getattr(trim.Session, method)
 
-    def recorded(session, ith, code):
+    def recorded(session, ith, *rest):
         points.append((session.name, round(ith * 1e12)))
-        return original(session, ith, code)
+        return original(session, ith, *rest)
 
-    monkeypatch.setattr(trim.Session, "operating_point", recorded)
-    return points
-
-
-def record_stepped_points(monkeypatch):
-    points = []
-    original = trim.Session.settled_above
-
-    def recorded(session, ith, baseline):
-        points.append((session.name, round(ith * 1e12)))
-        return original(session, ith, baseline)
-
-    monkeypatch.setattr(trim.Session, "settled_above", recorded)
+    monkeypatch.setattr(trim.Session, method, recorded)
     return points
 
 
 def test_the_nominal_search_steps_ith_in_the_photon_run(fake_bench, capsys, monkeypatch):
-    stepped = record_stepped_points(monkeypatch)
-    points = record_operating_points(monkeypatch)
+    stepped = record_points(monkeypatch, "settled_above")
+    points = record_points(monkeypatch, "operating_point")
     figures, err = run_command(fake_bench, capsys, behavioural_channel())
     nominal = [ith for name, ith in stepped if name == "trim_01_nominal"]
     assert len(nominal) >= 2 and 40000 not in nominal
@@ -1185,7 +1174,7 @@ def test_the_stepped_search_takes_thr_against_the_quiet_baseline(fake_bench, cap
 
 
 def test_the_nominal_search_on_operating_points_starts_from_the_photon_run(fake_bench, capsys, monkeypatch):
-    points = record_operating_points(monkeypatch)
+    points = record_points(monkeypatch, "operating_point")
     run_command(fake_bench, capsys, behavioural_channel(search_stall="True"))
     nominal = [ith for name, ith in points if name == "trim_01_nominal"]
     assert nominal and 40000 not in nominal
@@ -1193,7 +1182,7 @@ def test_the_nominal_search_on_operating_points_starts_from_the_photon_run(fake_
 
 
 def test_a_nominal_search_taken_over_keeps_its_points(fake_bench, capsys, monkeypatch):
-    points = record_operating_points(monkeypatch)
+    points = record_points(monkeypatch, "operating_point")
     run_command(fake_bench, capsys, behavioural_channel(unsolved=NOMINAL_UNSOLVED, search_stall="True"))
     plain = [ith for name, ith in points if name == "trim_01_nominal"]
     taken = [ith for name, ith in points if name == "trim_02_nominal_nodeset"]
@@ -1226,7 +1215,7 @@ def test_a_false_sample_point_is_taken_over_by_the_other_deck(fake_bench, capsys
 
 
 def test_a_stepped_search_that_never_settles_goes_on_at_operating_points(fake_bench, capsys, monkeypatch):
-    points = record_operating_points(monkeypatch)
+    points = record_points(monkeypatch, "operating_point")
     slow = behavioural_channel().replace("TAU_THR = 5e-6", "TAU_THR = 1e-3")
     assert slow.count("TAU_THR = 1e-3") == 1
     figures, err = run_command(fake_bench, capsys, slow)
